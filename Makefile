@@ -1,0 +1,30 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG ?= signoff/bandpass.toml
+CORNER ?= tt
+
+cell_names := $(basename $(notdir $(wildcard cells/*.sch)))
+netlists := $(addprefix build/cells/,$(addsuffix .spice,$(cell_names)))
+
+.PHONY: cells sim test signoff clean
+
+cells: $(netlists)
+
+# each run gets its own undo store, because parallel runs otherwise cut netlists short
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/cells \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+sim: cells
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: cells
+	python3 -m pytest -q tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,168 @@
+"""Loop bench: trim both resonators, run the transistor modulator for 360 cycles, analyse."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, ngspice, spectrum
+from .ngspice import Corner, bits_of
+from .resonator_bench import SOURCE_OHMS, trim_resonator, write_codes
+
+PERIOD = 10e-9
+CYCLES = 360
+KEPT = 300
+TONE_BIN = 76
+TONE_HZ = TONE_BIN / KEPT / PERIOD
+AMPLITUDE = 0.25
+FULL_SCALE = 0.5
+INPUT_CM = 0.9
+STATES = ("a1", "b1", "a2", "b2")
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def kit_cell(name: str) -> str:
+    """One subcircuit of the kit's standard-cell netlist."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = path.read_text()
+    start = text.find(f".subckt {name} ")
+    if start < 0:
+        raise ngspice.SimulationError(f"{name} is not in {path}")
+    end = text.find(".ends", start)
+    return text[start:end + len(".ends")]
+
+
+def ota_range(corner: Corner) -> float:
+    """Peak differential input over which the ota's gm stays within 10%."""
+    vdd = corner.vdd
+    deck = "\n".join([
+        f"* ota large-signal transfer at {corner.name}",
+        ngspice.includes(corner, ()),
+        f"vdd vdd 0 dc {vdd}",
+        "xbias vdd 0 vcm nbias dbias bias",
+        "vip inp vcm dc 0",
+        "bin inn 0 v = 2 * v(vcm) - v(inp)",
+        "xota vdd 0 inp inn outp outn vcm nbias ota",
+        "bop holdp 0 v = v(vcm)",
+        "bon holdn 0 v = v(vcm)",
+        "vop outp holdp dc 0",
+        "von outn holdn dc 0",
+        ".control",
+        "set num_threads=1",
+        "dc vip -0.4 0.4 0.005",
+        "let vd = 2 * v(inp) - 2 * v(vcm)",
+        "let io = i(vop) - i(von)",
+        "wrdata otadc.txt vd io",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    workdir = corner.workdir / "ota"
+    ngspice.run(deck, workdir, "otadc")
+    table = ngspice.read_table(workdir / "otadc.txt", 4)
+    vd = table[:, 1]
+    return figures.linear_range(vd, table[:, 3])
+
+
+def loop_deck(corner: Corner, codes: dict) -> str:
+    vdd = corner.vdd
+    half = SOURCE_OHMS / 2
+    pins = []
+    for which in (1, 2):
+        pins += [f"q{which}_{i}" for i in range(3)]
+    for which in (1, 2):
+        pins += [f"f{which}_{i}" for i in range(6)]
+    code_sources = []
+    for which in (1, 2):
+        q = bits_of(codes[which].q_code, 3)
+        f = bits_of(codes[which].f_code, 6)
+        code_sources += [f"vq{which}_{i} q{which}_{i} 0 dc {vdd * b}" for i, b in enumerate(q)]
+        code_sources += [f"vf{which}_{i} f{which}_{i} 0 dc {vdd * b}" for i, b in enumerate(f)]
+    stop = CYCLES * PERIOD
+    lines = [
+        f"* whole modulator at {corner.name}",
+        ngspice.includes(corner, ("resonator", "quantizer", "slate_bandpass")),
+        kit_cell(FLOP),
+        f"vdd vdd 0 dc {vdd}",
+        f"vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.4g} {PERIOD:.4g})",
+        "rclk clks clk 50",
+        f"vinp sp 0 dc {INPUT_CM} sin({INPUT_CM} {AMPLITUDE / 2} {TONE_HZ:.9g} 0 0 0)",
+        f"vinn sn 0 dc {INPUT_CM} sin({INPUT_CM} {-AMPLITUDE / 2} {TONE_HZ:.9g} 0 0 0)",
+        f"rsp sp inp {half}",
+        f"rsn sn inn {half}",
+        *code_sources,
+        "xdut vdd 0 inp inn clk " + " ".join(pins) + " out outb slate_bandpass",
+        f"xflop clk out 0 0 vdd vdd q {FLOP}",
+        "cout out 0 20f",
+        "coutb outb 0 20f",
+        ".control",
+        "set num_threads=1",
+        "save v(out) v(clk) i(vdd) v(xdut.a1p) v(xdut.a1n) v(xdut.b1p) v(xdut.b1n)"
+        " v(xdut.a2p) v(xdut.a2n) v(xdut.b2p) v(xdut.b2n)",
+        f"tran 0.05n {stop:.4g} 0 0.05n",
+        "linearize",
+        "let a1 = v(xdut.a1p) - v(xdut.a1n)",
+        "let b1 = v(xdut.b1p) - v(xdut.b1n)",
+        "let a2 = v(xdut.a2p) - v(xdut.a2n)",
+        "let b2 = v(xdut.b2p) - v(xdut.b2n)",
+        "let isup = -i(vdd)",
+        "wrdata loop.txt v(out) a1 b1 a2 b2 isup",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(table: np.ndarray, vdd: float) -> dict:
+    time = table[:, 0]
+    if time[-1] < CYCLES * PERIOD * 0.999:
+        raise ngspice.SimulationError(f"transient stopped at {time[-1]:.3g} s")
+    out = table[:, 1]
+    states = {name: table[:, 2 * (k + 1) + 1] for k, name in enumerate(STATES)}
+    supply = table[:, 11]
+
+    # the slave holds its decision while the clock is low
+    sample_times = (np.arange(CYCLES) + 0.8) * PERIOD + 1e-9
+    levels = np.interp(sample_times, time, out)
+    undecided = np.abs(levels - vdd / 2) < 0.25 * vdd
+    if np.any(undecided):
+        raise ngspice.SimulationError(f"{int(undecided.sum())} samples of out are neither high nor low")
+    bits = np.where(levels > vdd / 2, 1.0, -1.0)[-KEPT:]
+
+    kept = time >= (CYCLES - KEPT) * PERIOD
+    power = vdd * np.trapezoid(supply[kept], time[kept]) / (time[kept][-1] - time[kept][0])
+    peaks = {name: float(np.max(np.abs(v))) for name, v in states.items()}
+    return {"bits": bits, "power_w": float(power), "peaks": peaks}
+
+
+def main() -> int:
+    corner = Corner.from_environment()
+    codes = {which: trim_resonator(corner, which) for which in (1, 2)}
+    write_codes(corner.workdir / "codes.txt", codes)
+    span = ota_range(corner)
+
+    workdir = corner.workdir / "loop"
+    ngspice.run(loop_deck(corner, codes), workdir, "loop")
+    table = ngspice.read_table(workdir / "loop.txt", 12)
+    result = analyse(table, corner.vdd)
+    np.savetxt(workdir / "bits.txt", result["bits"], fmt="%d")
+
+    bits = result["bits"]
+    tone = spectrum.tone_dbfs(bits, TONE_BIN)
+    headroom, worst_state = figures.headroom_pct(result["peaks"], span)
+    for which, r in codes.items():
+        print(f"resonator {which}: f code {r.f_code}, q code {r.q_code}, f0 {r.f0 / 1e6:.4f} MHz, q {r.q:.1f}")
+    for name, peak in result["peaks"].items():
+        print(f"state {name}: peak {peak * 1e3:.1f} mV, {100 * peak / span:.1f} % of the linear span")
+    print(f"ota linear span {span * 1e3:.1f} mV peak differential")
+    print(f"worst state {worst_state}")
+    print(f"notch_db = {spectrum.notch_db(bits):.3f}")
+    print(f"tone_dbfs = {tone:.3f}")
+    print(f"fullscale_v = {AMPLITUDE / 10 ** (tone / 20):.4f}")
+    print(f"headroom_pct = {headroom:.2f}")
+    print(f"power_mw = {result['power_w'] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+"""Running ngspice from the command benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# ngspice keeps going after these, so the log is searched for them
+FATAL = re.compile(r"(^Error|error:|singular matrix|timestep too small|"
+                   r"could not find a valid modelname|unknown subckt|"
+                   r"no such vector|failed!)", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: str
+
+    @classmethod
+    def from_environment(cls) -> "Corner":
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(k)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+        )
+
+
+def includes(corner: Corner, levels=("resonator",)) -> str:
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in levels]
+    return "\n".join(lines)
+
+
+def run(deck: str, workdir: Path, name: str, allowed: tuple = ()) -> str:
+    """Run one batch deck and return its log; any ngspice error fails the run."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)],
+                            cwd=workdir, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += result.stdout
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
+    for match in FATAL.finditer(text):
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        if not any(a in line for a in allowed):
+            raise SimulationError(f"ngspice reported '{line.strip()}' in {path}")
+    return text
+
+
+def figures(log: str) -> dict:
+    values = {}
+    for line in log.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            values[m.group(1)] = float(m.group(2))
+    return values
+
+
+def read_table(path: Path, columns: int) -> np.ndarray:
+    """A wrdata file as an array; a missing, empty or ragged file fails."""
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            values = [float(v) for v in parts]
+        except ValueError:
+            raise SimulationError(f"{path.name} line {number} is not numeric") from None
+        if len(values) != columns:
+            raise SimulationError(f"{path.name} line {number} has {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if not rows:
+        raise SimulationError(f"{path.name} is empty")
+    return np.array(rows)
+
+
+def bits_of(code: int, width: int) -> list:
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> i) & 1 for i in range(width)]
