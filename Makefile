@@ -6,7 +6,11 @@ CORNER ?= tt
 cell_names := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(addprefix build/cells/,$(addsuffix .spice,$(cell_names)))
 
-.PHONY: cells sim test signoff clean
+.PHONY: setup cells sim loop test signoff clean
+
+setup:
+	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	mkdir -p $(HOME)/.xschem
 
 cells: $(netlists)
 
@@ -19,6 +23,9 @@ build/cells/%.spice: cells/%.sch
 
 sim: cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop: cells
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 test: cells
 	python3 -m pytest -q tests

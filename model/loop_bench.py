@@ -8,7 +8,7 @@ import numpy as np
 
 from . import figures, ngspice, spectrum
 from .ngspice import Corner, bits_of
-from .resonator_bench import SOURCE_OHMS, trim_resonator, write_codes
+from .resonator_bench import SOURCE_OHMS, loop_nodesets, trim_resonator, write_codes
 
 PERIOD = 10e-9
 CYCLES = 360
@@ -64,7 +64,7 @@ def ota_range(corner: Corner) -> float:
     return figures.linear_range(vd, table[:, 3])
 
 
-def loop_deck(corner: Corner, codes: dict) -> str:
+def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES) -> str:
     vdd = corner.vdd
     half = SOURCE_OHMS / 2
     pins = []
@@ -78,7 +78,7 @@ def loop_deck(corner: Corner, codes: dict) -> str:
         f = bits_of(codes[which].f_code, 6)
         code_sources += [f"vq{which}_{i} q{which}_{i} 0 dc {vdd * b}" for i, b in enumerate(q)]
         code_sources += [f"vf{which}_{i} f{which}_{i} 0 dc {vdd * b}" for i, b in enumerate(f)]
-    stop = CYCLES * PERIOD
+    stop = cycles * PERIOD
     lines = [
         f"* whole modulator at {corner.name}",
         ngspice.includes(corner, ("resonator", "quantizer", "slate_bandpass")),
@@ -94,12 +94,13 @@ def loop_deck(corner: Corner, codes: dict) -> str:
         "xdut vdd 0 inp inn clk " + " ".join(pins) + " out outb slate_bandpass",
         f"xflop clk out 0 0 vdd vdd q {FLOP}",
         "cout out 0 20f",
+        loop_nodesets(corner),
         "coutb outb 0 20f",
         ".control",
         "set num_threads=1",
         "save v(out) v(clk) i(vdd) v(xdut.a1p) v(xdut.a1n) v(xdut.b1p) v(xdut.b1n)"
         " v(xdut.a2p) v(xdut.a2n) v(xdut.b2p) v(xdut.b2n)",
-        f"tran 0.05n {stop:.4g} 0 0.05n",
+        f"tran 0.2n {stop:.4g} 0 0.2n",
         "linearize",
         "let a1 = v(xdut.a1p) - v(xdut.a1n)",
         "let b1 = v(xdut.b1p) - v(xdut.b1n)",

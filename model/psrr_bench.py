@@ -23,12 +23,13 @@ def psrr_deck(corner: Corner, f_code: int, q_code: int) -> str:
         "set num_threads=1",
         f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
         "let sig = mag(v(ap) - v(an))",
+        "wrdata signal.txt sig",
         "alter @vinp[acmag] = 0",
         "alter @vinn[acmag] = 0",
         "alter @vdd[acmag] = 1",
         f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
         "let sup = mag(v(ap) - v(an))",
-        "wrdata gains.txt sig sup",
+        "wrdata supply.txt sup",
         ".endc",
         ".end",
     ]
@@ -40,8 +41,8 @@ def main() -> int:
     r = trim_resonator(corner, 1)
     workdir = corner.workdir / "psrr"
     ngspice.run(psrr_deck(corner, r.f_code, r.q_code), workdir, "psrr")
-    table = ngspice.read_table(workdir / "gains.txt", 4)
-    signal, supply = table[0, 1], table[0, 3]
+    signal = ngspice.read_table(workdir / "signal.txt", 2)[0, 1]
+    supply = ngspice.read_table(workdir / "supply.txt", 2)[0, 1]
     if not (np.isfinite(signal) and np.isfinite(supply)) or signal <= 0 or supply <= 0:
         raise ngspice.SimulationError(f"unusable gains: signal {signal}, supply {supply}")
     print(f"resonator 1: f code {r.f_code}, q code {r.q_code}")

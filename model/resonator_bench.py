@@ -1,16 +1,21 @@
 """Resonator fixtures in their loop loads, and the .ac sweeps of the trim search."""
 
+import re
+
 from pathlib import Path
 
 from . import ngspice
 from .ngspice import Corner, bits_of
-from .trim import F_CODES, Q_CODES, Response, TrimResult, peak_from_ac, trim
+from .trim import (F_CODES, Q_CODES, Response, TrimResult, peak_from_ac, pick_f,
+                   refine_code, trim)
 
 # DAC multiples and coupling, as placed in spice/slate_bandpass.sp
-DAC_UNITS = {"k4r": 7, "k4h": 17, "k2r": 6, "k2h": 22}
+DAC_UNITS = {"k4r": 7, "k4h": 17, "k2r": 3, "k2h": 14}
 COUPLING_UNITS = 4
 SOURCE_OHMS = 200
-COARSE = (400, 12e6, 45e6)
+COARSE = (200, 12e6, 45e6)
+COARSE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+REFINE_ROUNDS = 3
 FINE_SPAN = 0.04
 FINE_POINTS = 401
 
@@ -61,6 +66,62 @@ def fixture(corner: Corner, which: int, drive: str = "ac") -> str:
     return "\n".join(lines)
 
 
+_NODESETS = {}
+NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def nodesets(corner: Corner, which: int) -> str:
+    """.nodeset lines from one operating point of the fixture.
+
+    The bias cell's start-up makes the plain operating point slow to find
+    (gmin stepping fails and source stepping takes about 2 s), so every
+    later analysis of the same fixture starts from this solution.
+    """
+    key = (str(corner.workdir), which)
+    if key not in _NODESETS:
+        workdir = corner.workdir / f"resonator{which}"
+        deck = fixture(corner, which) + "\n" + "\n".join(
+            [".control", "set num_threads=1", "op", "print all > nodes.txt", ".endc", ".end"]) + "\n"
+        ngspice.run(deck, workdir, "operating_point")
+        lines = []
+        for line in (workdir / "nodes.txt").read_text().splitlines():
+            m = NODE_LINE.match(line)
+            if m and "#" not in m.group(1):
+                lines.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
+        if len(lines) < 10:
+            raise ngspice.SimulationError("the fixture's operating point holds too few nodes")
+        _NODESETS[key] = "\n".join(lines)
+    return _NODESETS[key]
+
+
+def loop_nodesets(corner: Corner) -> str:
+    """The fixtures' operating points, renamed into the modulator's hierarchy.
+
+    The modulator's own operating point fails in ngspice, and the fallback
+    (a transient operating point) leaves resonator 2 latched a volt off
+    balance, which costs a microsecond of the 360-cycle run to recover.
+    """
+    lines = []
+    for which in (1, 2):
+        rename = {"ap": f"a{which}p", "an": f"a{which}n", "bp": f"b{which}p", "bn": f"b{which}n"}
+        if which == 1:
+            rename.update({"nbias": "nbias", "dbias": "dbias", "vcm": "vcm"})
+        prefixes = {"xres.": f"xres{which}.", "xgin.": "xgin.", "xgc.": "xgc."}
+        if which == 1:
+            prefixes["xbias."] = "xbias."
+        for line in nodesets(corner, which).splitlines():
+            name, value = line[len(".nodeset v("):].split(")=")
+            if name in rename:
+                target = rename[name]
+            else:
+                head = next((p for p in prefixes if name.startswith(p)), None)
+                if head is None:
+                    continue
+                target = prefixes[head] + name[len(head):]
+            lines.append(f".nodeset v(xdut.{target})={value}")
+    return "\n".join(lines)
+
+
 def code_lines(prefix: str, code: int, width: int, vdd: float) -> list:
     return [f"alter v{prefix}{i} dc={vdd if b else 0}" for i, b in enumerate(bits_of(code, width))]
 
@@ -74,7 +135,7 @@ def _sweep(corner: Corner, which: int, name: str, settings: list) -> list:
         control += [f"ac lin {points} {start:.6g} {stop:.6g}",
                     f"wrdata {name}_{index}.txt v(ap)-v(an)"]
     control += [".endc", ".end"]
-    deck = fixture(corner, which) + "\n" + "\n".join(control) + "\n"
+    deck = fixture(corner, which) + "\n" + nodesets(corner, which) + "\n" + "\n".join(control) + "\n"
     workdir = corner.workdir / f"resonator{which}"
     ngspice.run(deck, workdir, name)
     responses = []
@@ -88,9 +149,22 @@ def _sweep(corner: Corner, which: int, name: str, settings: list) -> list:
     return responses
 
 
-def sweep_f(corner: Corner, which: int, q_code: int, tag: str) -> list:
-    settings = [(f, q_code, *COARSE) for f in range(F_CODES)]
-    return _sweep(corner, which, f"fsweep{tag}", settings)
+def sweep_f(corner: Corner, which: int, q_code: int, tag: str) -> dict:
+    """Peaks of a coarse set of f codes, then of the codes around the predicted one."""
+    coarse = list(COARSE_CODES)
+    measured = dict(zip(coarse, _sweep(corner, which, f"fsweep{tag}",
+                                       [(f, q_code, *COARSE) for f in coarse])))
+    for step in range(REFINE_ROUNDS):
+        guess = refine_code(measured)
+        near = [c for c in (guess - 1, guess, guess + 1) if 0 <= c < F_CODES and c not in measured]
+        if not near:
+            break
+        found = _sweep(corner, which, f"fine{tag}_{step}", [(f, q_code, *COARSE) for f in near])
+        measured.update(zip(near, found))
+        best = pick_f(measured)
+        if all(c in measured for c in (best - 1, best + 1) if 0 <= c < F_CODES):
+            break
+    return measured
 
 
 def sweep_q(corner: Corner, which: int, f_code: int, tag: str) -> list:

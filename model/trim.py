@@ -78,10 +78,17 @@ def peak_from_ac(freq: np.ndarray, response: np.ndarray) -> Response:
     return Response(f0, float(-0.5 * f0 * slope))
 
 
-def pick_f(responses: Sequence[Response], target: float = F_TARGET) -> int:
-    """The f code whose peak lies nearest the target; failed measures are out."""
+def _items(responses):
+    return responses.items() if isinstance(responses, dict) else enumerate(responses)
+
+
+def pick_f(responses, target: float = F_TARGET) -> int:
+    """The f code whose peak lies nearest the target; failed measures are out.
+
+    responses is a list indexed by code, or a dict of the codes measured.
+    """
     best, best_error = None, np.inf
-    for code, r in enumerate(responses):
+    for code, r in _items(responses):
         if r.f0 is None or not np.isfinite(r.f0):
             continue
         error = abs(r.f0 - target)
@@ -112,10 +119,8 @@ def trim(sweep_f: Callable[[int], Sequence[Response]],
          target: float = F_TARGET, q_start: int = Q_START,
          max_rounds: int = 6) -> TrimResult:
     """f at a middle Q code, then Q at that f, then f again, until neither moves."""
-    f_responses = sweep_f(q_start)
-    if len(f_responses) != F_CODES:
-        raise TrimError(f"f sweep returned {len(f_responses)} codes, expected {F_CODES}")
-    untrimmed = f_responses[F_CODES // 2].f0
+    f_responses = _checked(sweep_f(q_start), F_CODES)
+    untrimmed = f_responses[F_CODES // 2].f0 if F_CODES // 2 in f_responses else None
     if untrimmed is None:
         raise TrimError("the mid f code gave no measurable peak")
     f_code = pick_f(f_responses, target)
@@ -127,7 +132,7 @@ def trim(sweep_f: Callable[[int], Sequence[Response]],
         if len(q_responses) != Q_CODES:
             raise TrimError(f"Q sweep returned {len(q_responses)} codes, expected {Q_CODES}")
         new_q = pick_q(q_responses)
-        new_f = pick_f(sweep_f(new_q), target) if new_q != q_code else f_code
+        new_f = pick_f(_checked(sweep_f(new_q), F_CODES), target) if new_q != q_code else f_code
         rounds.append((new_f, new_q))
         if new_f == f_code and new_q == q_code:
             final = q_responses[new_q]
@@ -136,6 +141,38 @@ def trim(sweep_f: Callable[[int], Sequence[Response]],
         f_code, q_code = new_f, new_q
 
     raise TrimError(f"trim did not settle in {max_rounds} rounds: {rounds}")
+
+
+def _checked(responses, codes: int) -> dict:
+    """An f sweep as a dict of code to response; it may hold a subset of the codes."""
+    table = dict(_items(responses))
+    if not table:
+        raise TrimError("f sweep returned no codes")
+    outside = [c for c in table if not 0 <= c < codes]
+    if outside:
+        raise TrimError(f"f sweep returned codes outside 0..{codes - 1}: {outside[:3]}")
+    return table
+
+
+def refine_code(coarse: dict, target: float = F_TARGET, codes: int = F_CODES) -> int:
+    """Code predicted for the target from coarse measures, with 1/f^2 linear in the code.
+
+    The capacitor code adds equal units, so 1/f0^2 is close to a straight line
+    in the code; the line through the two measured codes around the target
+    gives the prediction.
+    """
+    points = sorted((c, r.f0) for c, r in coarse.items() if r.f0 is not None and np.isfinite(r.f0))
+    if len(points) < 2:
+        raise TrimError("fewer than two f codes gave a measurable peak")
+    code = np.array([p[0] for p in points], dtype=float)
+    inverse = np.array([1.0 / p[1] ** 2 for p in points])
+    goal = 1.0 / target ** 2
+    order = np.argsort(inverse)
+    guess = float(np.interp(goal, inverse[order], code[order]))
+    if goal < inverse.min() or goal > inverse.max():
+        slope, offset = np.polyfit(code, inverse, 1)
+        guess = (goal - offset) / slope if slope else guess
+    return int(np.clip(round(guess), 0, codes - 1))
 
 
 def q_steps(responses: Sequence[Response]) -> tuple:

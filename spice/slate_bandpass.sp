@@ -19,12 +19,12 @@ xres2 vdd vss a2p a2n b2p b2n vcm q2_0 q2_1 q2_2 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 n
 
 xquant vdd vss a2p a2n ck ckb ckc rz rzb hz hzb out outb quantizer
 
-* feedback DACs, units of 5 uA
+* feedback DACs, units of 4 uA
 * a negative weight takes current from the p node on a one
 xd4r vdd vss rz rzb ck a1p a1n dbias dac m=7
 xd4h vdd vss hz hzb ckb a1n a1p dbias dac m=17
-xd2r vdd vss rz rzb ck a2p a2n dbias dac m=6
-xd2h vdd vss hz hzb ckb a2n a2p dbias dac m=22
+xd2r vdd vss rz rzb ck a2p a2n dbias dac m=3
+xd2h vdd vss hz hzb ckb a2n a2p dbias dac m=14
 
 * wire estimates between blocks
 cw1 a1p vss 20f

@@ -104,5 +104,21 @@ def test_search_with_no_positive_code_fails():
 def test_search_with_failed_sweep_fails():
     with pytest.raises(TrimError):
         trim.trim(lambda q: [Response(None, None)] * 64, lambda f: [Response(None, None)] * 8)
-    with pytest.raises(TrimError, match="expected 64"):
-        trim.trim(lambda q: [Response(25e6, 80.0)] * 10, lambda f: [Response(25e6, 80.0)] * 8)
+    with pytest.raises(TrimError, match="outside 0..63"):
+        trim.trim(lambda q: {70: Response(25e6, 80.0)}, lambda f: [Response(25e6, 80.0)] * 8)
+    with pytest.raises(TrimError, match="expected 8"):
+        trim.trim(lambda q: {32: Response(25e6, 80.0)}, lambda f: [Response(25e6, 80.0)] * 5)
+
+
+def test_refined_code_from_coarse_measures():
+    r = Resonator()
+    coarse = {c: Response(r.f0(c, 3), 30.0) for c in (0, 8, 16, 24, 32, 40, 48, 56, 63)}
+    exact = min(range(64), key=lambda c: abs(r.f0(c, 3) - 25e6))
+    assert abs(trim.refine_code(coarse) - exact) <= 1
+    # the order of the measures does not matter
+    assert trim.refine_code(dict(reversed(list(coarse.items())))) == trim.refine_code(coarse)
+
+
+def test_refined_code_needs_two_measures():
+    with pytest.raises(TrimError, match="fewer than two"):
+        trim.refine_code({3: Response(24e6, 40.0), 9: Response(None, None)})

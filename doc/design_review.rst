@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had read only the
+requirements and the plan. Each finding below was worked as a concrete case on
+the plan's normalised loop or its budgets. A second set of cases (C1 to C4) came
+from a later reading of the plan and the specification, without simulation.
+The fix column gives what the design now does. The last column names the test
+or signoff run that covers the case, or says that nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - An .ac search cannot tell Q from -Q, so a search aiming mid-window picks
+       an oscillating code (Q = 54, 188, -130 for codes 5, 6, 7).
+     - serious
+     - Q takes the sign of the phase slope at the peak and codes with negative
+       damping are rejected. The ringing test uses a kick of about 10 mV and
+       reads the late-cycle envelope.
+     - ``tests/test_trim.py`` (negative-damping pick), resonator_q bench at
+       every corner, fault ``qneg_always_on_oversized``
+   * - R2
+     - With a constant-gm reference for the DACs, full scale moves by 2 to 5 dB
+       over corners.
+     - serious
+     - The DAC unit current is a fraction of vdd across a res_high_po resistor,
+       the kit type of the input transconductor's degeneration.
+     - loop bench prints ``fullscale_v`` at every corner
+   * - R3
+     - With unit coupling, resonator 2 swings about three times as far as
+       resonator 1.
+     - serious
+     - The coupling transconductor and k2r, k2h are scaled together so that
+       both resonators peak alike. The bitstream is unchanged.
+     - loop bench prints the peak of every state at every corner
+   * - R4
+     - A noise aim of 30 nV/rtHz cannot coexist with the state swing.
+     - serious
+     - G and C were raised in the plan, then halved again for power (C3). The
+       input noise is an estimate from .noise.
+     - not covered yet: the model and its .noise estimate are not built
+   * - R5
+     - A low native Q cannot reach the Q window with a 3-bit code.
+     - serious
+     - An always-on part of qneg sets code-0 Q between 12 and 25, with steps of
+       0.011 to 0.013 in 1/Q.
+     - trim bench prints ``q_code0``, ``q_step_min`` and ``q_step_max`` at every
+       corner
+   * - R6
+     - Trimming Q before f runs at the wrong frequency, and a narrow sweep keeps
+       a stale measure.
+     - moderate
+     - f at a middle Q code, then Q near 25 MHz, then f again until neither
+       moves. Each f sweep covers 12 to 45 MHz, and a failed measure rejects
+       its code.
+     - ``tests/test_trim.py``, trim bench at every corner
+   * - R7
+     - A slow supply ramp gives a negative or meaningless start-up figure.
+     - moderate
+     - ``settle_us`` is measured from the end of the ramp, and is zero when 90%
+       is reached during the ramp. A reference that never reaches 90% fails the
+       run.
+     - startup bench, both ramps, every corner
+   * - R8
+     - The DAC windows end on the clock edge that opens their source latch.
+     - moderate
+     - The gate's clock input must beat the latch's clock-to-output. The eld
+       bench prints that margin.
+     - eld bench prints ``margin_ns`` at both temperatures of every corner
+   * - R9
+     - The agreement row has little room for model error.
+     - moderate
+     - The model must reproduce the same 300-sample record from rest with the
+       same tone phase.
+     - not covered yet: the model is not built
+   * - C1
+     - The SNDR model treats the resonators as linear, so its row can pass
+       while the circuit misses 50 dB.
+     - serious
+     - The model must take the large-signal curves of the ota, qneg and the
+       coupling transconductor at each corner. Not built yet.
+     - listed in ``signoff/pending``
+   * - C2
+     - A clock duty error moves the RZ/HRZ boundary, which the plan neither
+       limits nor tests.
+     - serious
+     - Not fixed yet. The input duty range, separate RZ and HRZ edges in the
+       model, and the loop at both duty limits are still to come.
+     - listed in ``signoff/pending``
+   * - C3
+     - The planned G, C and linear range cannot fit 5 mW.
+     - serious
+     - G and C are halved (0.4 mS, 2.5 pF), with the input and coupling
+       transconductors and the DAC currents.
+     - loop bench ``power_mw`` at tt
+   * - C4
+     - The DAC reference is left out of the start-up and stability checks.
+     - serious
+     - The DAC reference has its own start-up. ``settle_us`` is the slowest of
+       all reference currents, and the reference amplifier's loop is in the
+       stability bench.
+     - startup and stability benches
