@@ -43,6 +43,45 @@ Supply ripple on dbias
    the loop's phase margin to -26 degrees. They were removed and dbias got a
    4 pF decoupling capacitor.
 
+Resonator
+---------
+
+High threshold of pfet_01v8
+   A W=2 L=2 pfet_01v8 diode needed 1.54 V of source-gate voltage. The OTA
+   mirrors and main loads use pfet_01v8_lvt, or wide devices.
+
+Linear range against tail headroom
+   A wide input pair in weak inversion shrank the linear range, and a pair in
+   strong inversion starved its tails at vcm = 0.9 V. The input pair is lvt,
+   W=80 L=0.5, at 180 uA per side.
+
+Input transconductor tails in triode
+   At ss_cold the tails of the input gm left saturation on the negative peak of
+   a full-scale input, for 3.7% HD3. The input devices were widened to W=320.
+
+Single-stage CMFB too weak
+   An extra 60 uA sink pulled node A down by 150 mV and collapsed node B at
+   ss_cold. A slow integrating CMFB path on the main-load gate holds the DC
+   common-mode error near zero.
+
+Slow CMFB mirror in triode
+   A regular PMOS mirror put the pair in triode with the common mode at 1.18 V.
+   The mirror is lvt, and the heavy degeneration that then gave a 44 mV offset
+   was lengthened to L=2.
+
+Supply rejection of 30 to 38 dB
+   Ripple on vcm moved the node common mode, which tail mismatch turned into a
+   differential signal. vcm passes through an RC filter inside the OTA.
+
+Supply rejection limited by the main loads
+   The output conductance mismatch of the main loads held the supply rejection
+   near 42 dB at ss_cold. The main loads are L=8 and the fast CMFB loads L=1.5.
+
+CMFB loop cannot be opened at the pins
+   Sense and drive share the output pin, so injecting there does not open the
+   loop. The stability deck uses Blackman's impedance method, holding the load
+   gates to vdd at AC only.
+
 Quantizer, DACs and clocks
 --------------------------
 
@@ -74,3 +113,36 @@ Comparator clock early
    The replica path made clkc 70 ps early because its fanout was too light. A
    dummy gate load on the replica driver brings the loop delay within 15 ps of
    10 ns at every corner.
+
+Modulator
+---------
+
+Slow operating point of the resonator fixtures
+   The bias cell's start-up makes ngspice's gmin stepping fail, and source
+   stepping took about 2 s for every .ac of the trim search, or 3 minutes for
+   both resonators. Each fixture's operating point is now solved once and
+   given to every later analysis as .nodeset lines, and the f search measures
+   nine codes and refines near the predicted one. Both resonators trim in
+   33 s at tt.
+
+Resonator 2 latched at the start of the loop run
+   The modulator's own operating point failed and ngspice fell back to a
+   transient operating point with resonator 2's node B 1.04 V off balance. The
+   first microsecond of the run was spent recovering, the states reached
+   420% of the linear span and the notch read 15.4 dB. The loop deck now
+   starts from the fixtures' operating points as .nodeset lines, and the
+   states stay at 58% of the span with a 23.6 dB notch at tt.
+
+Full scale 2 dB high
+   With a 5 uA DAC unit the -6 dBFS tone came out at -8.1 dBFS at tt, a full
+   scale of 0.63 V. The DAC reference resistor was lengthened by 1.25 for a
+   4 uA unit, which also lowered the state swing. Full scale is 0.52 V at tt.
+
+Supply ripple into the DACs
+   With 20 mismatch samples at tt the supply rejection of resonator 1 fell to
+   31.2 dB. The DAC copy of the reference current follows vdd at 25 MHz
+   (0.34 V of ripple per volt at its diode), and the idle DACs turned that
+   into differential current through half-tail mismatch. dbias and nbias now
+   pass through 100 kohm and 4 pF low-pass filters, and the worst sample is
+   35.3 dB. Without the DACs the same sample gives 57 dB, so the DAC cell is
+   still the main supply path.

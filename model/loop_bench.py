@@ -138,6 +138,7 @@ def analyse(table: np.ndarray, vdd: float) -> dict:
 
 def main() -> int:
     corner = Corner.from_environment()
+    print("figures from the schematic netlists, both resonators after trim")
     codes = {which: trim_resonator(corner, which) for which in (1, 2)}
     write_codes(corner.workdir / "codes.txt", codes)
     span = ota_range(corner)

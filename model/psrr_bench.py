@@ -38,6 +38,7 @@ def psrr_deck(corner: Corner, f_code: int, q_code: int) -> str:
 
 def main() -> int:
     corner = Corner.from_environment()
+    print("figures from the schematic netlists, after trim")
     r = trim_resonator(corner, 1)
     workdir = corner.workdir / "psrr"
     ngspice.run(psrr_deck(corner, r.f_code, r.q_code), workdir, "psrr")

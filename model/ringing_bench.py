@@ -76,6 +76,7 @@ def least_enhanced(corner: Corner, which: int) -> TrimResult:
 
 def main() -> int:
     corner = Corner.from_environment()
+    print("figures from the schematic netlists, after trim")
     codes = {}
     for which in (1, 2):
         try:

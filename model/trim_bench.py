@@ -10,6 +10,7 @@ from .trim import q_steps
 
 def main() -> int:
     corner = Corner.from_environment()
+    print("figures from the schematic netlists, f0_error_pct after trim and f0_untrimmed_pct before")
     results = {which: trim_resonator(corner, which) for which in (1, 2)}
     write_codes(corner.workdir / "codes.txt", results)
 
