@@ -91,8 +91,12 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - A clock duty error moves the RZ/HRZ boundary, which the plan neither
        limits nor tests.
      - serious
-     - Not fixed yet. The input duty range, separate RZ and HRZ edges in the
-       model, and the loop at both duty limits are still to come.
+     - The instability was not reproduced. The behavioural loop of
+       ``model/loop.py`` (D = 1, 16,384 samples, -6 dBFS, three tone phases)
+       gave 63.0 to 63.8 dB SQNR at 45% duty and 63.1 to 64.5 dB at 55%,
+       against 62.6 to 67.1 dB at 50%, with peak states 10 to 20% higher.
+       The transistor loop has not been run at a duty limit, and no input
+       duty range is specified yet.
      - listed in ``signoff/pending``
    * - C3
      - The planned G, C and linear range cannot fit 5 mW.

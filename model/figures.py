@@ -51,10 +51,3 @@ def worst_f0_error_pct(results: dict) -> tuple:
     which = max(results, key=lambda k: results[k].f0_error_pct)
     return results[which].f0_error_pct, which
 
-
-def lowest(values: dict) -> tuple:
-    """Smallest value and its key, for rows with a minimum."""
-    if not values:
-        raise ValueError("no values")
-    key = min(values, key=lambda k: values[k])
-    return values[key], key

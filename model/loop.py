@@ -2,11 +2,11 @@
 
 Each resonator obeys da/dt = -w b + i, db/dt = w a with w = pi/2 (f0 = fs/4).
 Resonator 2 is driven by c w a1, and the comparator decides the sign of a2.
-The DAC pulses of decision n occupy [n+1, n+1.5] (RZ) and [n+1.5, n+2] (HRZ),
-each shifted by the residual delay.
+The DAC pulses of decision n occupy [n+1, n+1+duty] (RZ) and [n+1+duty, n+2]
+(HRZ), each shifted by the residual delay.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.linalg import expm
@@ -26,11 +26,11 @@ class LoopParams:
     q1: float = np.inf
     q2: float = np.inf
     delay: float = 0.0
+    duty: float = 0.5
     input_gain: float = 1.0
     dac_error: tuple = (0.0, 0.0, 0.0, 0.0)
     noise_rms: float = 0.0
     seed: int = 1
-    extra: dict = field(default_factory=dict)
 
 
 def state_matrix(p: LoopParams) -> np.ndarray:
@@ -144,8 +144,10 @@ def simulate(p: LoopParams, n_samples: int, amplitude: float, f_norm: float,
     rz = np.array([weights[0], weights[2]])
     hz = np.array([weights[1], weights[3]])
 
-    frac = p.delay % 0.5
-    cuts = sorted({0.0, 1.0, frac, frac + 0.5})
+    if not 0.0 < p.duty < 1.0:
+        raise ValueError("duty must lie between 0 and 1")
+    frac = p.delay % 1.0
+    cuts = sorted({0.0, 1.0, frac, (frac + p.duty) % 1.0})
     spans = list(zip(cuts[:-1], cuts[1:]))
     steps = [_step(a, b, hi - lo) for lo, hi in spans]
 
@@ -163,7 +165,7 @@ def simulate(p: LoopParams, n_samples: int, amplitude: float, f_norm: float,
             m = int(np.floor(s))
             u = np.zeros(2)
             if m >= 0:
-                u = (rz if s - m < 0.5 else hz) * bits[m]
+                u = (rz if s - m < p.duty else hz) * bits[m]
             x = phi @ x + gam @ u
             if p.noise_rms:
                 x[0] += p.noise_rms * np.sqrt(hi - lo) * rng.standard_normal()

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # ngspice keeps going after these, so the log is searched for them
 FATAL = re.compile(r"(^Error|error:|singular matrix|timestep too small|"
                    r"could not find a valid modelname|unknown subckt|"
@@ -28,7 +27,6 @@ class Corner:
     header: Path
     netlist: Path
     workdir: Path
-    seed: str
 
     @classmethod
     def from_environment(cls) -> "Corner":
@@ -43,7 +41,6 @@ class Corner:
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             workdir=Path(os.environ["SIGNOFF_DIR"]),
-            seed=os.environ.get("SIGNOFF_SEED", ""),
         )
 
 
@@ -53,7 +50,7 @@ def includes(corner: Corner, levels=("resonator",)) -> str:
     return "\n".join(lines)
 
 
-def run(deck: str, workdir: Path, name: str, allowed: tuple = ()) -> str:
+def run(deck: str, workdir: Path, name: str) -> str:
     """Run one batch deck and return its log; any ngspice error fails the run."""
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
@@ -66,20 +63,11 @@ def run(deck: str, workdir: Path, name: str, allowed: tuple = ()) -> str:
     text += result.stdout
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}; see {log}")
-    for match in FATAL.finditer(text):
+    match = FATAL.search(text)
+    if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-        if not any(a in line for a in allowed):
-            raise SimulationError(f"ngspice reported '{line.strip()}' in {path}")
+        raise SimulationError(f"ngspice reported '{line.strip()}' in {path}")
     return text
-
-
-def figures(log: str) -> dict:
-    values = {}
-    for line in log.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            values[m.group(1)] = float(m.group(2))
-    return values
 
 
 def read_table(path: Path, columns: int) -> np.ndarray:

@@ -43,7 +43,3 @@ def test_worst_f0_error_in_both_orders():
     assert figures.worst_f0_error_pct({1: low, 2: high}) == (pytest.approx(0.8), 2)
     assert figures.worst_f0_error_pct({2: high, 1: low}) == (pytest.approx(0.8), 2)
 
-
-def test_lowest_in_both_orders():
-    assert figures.lowest({"r1": 60.0, "r2": 45.0}) == (45.0, "r2")
-    assert figures.lowest({"r2": 45.0, "r1": 60.0}) == (45.0, "r2")
