@@ -146,3 +146,14 @@ Supply ripple into the DACs
    pass through 100 kohm and 4 pF low-pass filters, and the worst sample is
    35.3 dB. Without the DACs the same sample gives 57 dB, so the DAC cell is
    still the main supply path.
+
+Comparator decisions inverted by the integration at ff_hot
+   At ff_hot the loop's notch read 6.6 dB with the states bounded, and 126 of
+   the last 300 decisions disagreed with the sign of a2 by up to 53 mV. The
+   StrongARM regenerates with a 23 ps time constant at ff_hot, and
+   trapezoidal steps of 60 to 90 ps turn that growing mode into an
+   alternating one, so the latch resolved the wrong way. The loop deck now
+   integrates with gear, as the eld deck already did, and the unchanged
+   circuit gives 19.8 dB at ff_hot and 24.3 dB at tt. The loop bench also
+   counts decisions that disagree with the sign of a2 by more than 5 mV, and
+   fails its run above 3% of the cycles.

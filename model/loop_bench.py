@@ -20,6 +20,10 @@ FULL_SCALE = 0.5
 INPUT_CM = 0.9
 STATES = ("a1", "b1", "a2", "b2")
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
+# the comparator samples about 1.45 ns after each clock period starts (1 ns bench delay)
+SAMPLING_DELAY = 1.45e-9
+DECISION_MARGIN = 5e-3
+MAX_WRONG = 0.03
 
 
 def kit_cell(name: str) -> str:
@@ -128,12 +132,22 @@ def analyse(table: np.ndarray, vdd: float) -> dict:
     undecided = np.abs(levels - vdd / 2) < 0.25 * vdd
     if np.any(undecided):
         raise ngspice.SimulationError(f"{int(undecided.sum())} samples of out are neither high nor low")
-    bits = np.where(levels > vdd / 2, 1.0, -1.0)[-KEPT:]
+    decisions = np.where(levels > vdd / 2, 1.0, -1.0)
+
+    # out at sample k carries the comparator's decision of edge k - 1
+    edge_times = np.arange(CYCLES - 1) * PERIOD + SAMPLING_DELAY
+    a2 = np.interp(edge_times, time, states["a2"])
+    clear = np.abs(a2) > DECISION_MARGIN
+    wrong = int(np.sum(clear & (np.sign(a2) != decisions[1:])))
+    if wrong > MAX_WRONG * CYCLES:
+        raise ngspice.SimulationError(f"{wrong} decisions disagree with the sign of a2 by more than "
+                                      f"{DECISION_MARGIN * 1e3:.0f} mV")
+    bits = decisions[-KEPT:]
 
     kept = time >= (CYCLES - KEPT) * PERIOD
     power = vdd * np.trapezoid(supply[kept], time[kept]) / (time[kept][-1] - time[kept][0])
     peaks = {name: float(np.max(np.abs(v))) for name, v in states.items()}
-    return {"bits": bits, "power_w": float(power), "peaks": peaks}
+    return {"bits": bits, "power_w": float(power), "peaks": peaks, "wrong": wrong}
 
 
 def main() -> int:
@@ -158,6 +172,7 @@ def main() -> int:
         print(f"state {name}: peak {peak * 1e3:.1f} mV, {100 * peak / span:.1f} % of the linear span")
     print(f"ota linear span {span * 1e3:.1f} mV peak differential")
     print(f"worst state {worst_state}")
+    print(f"decisions against the sign of a2 beyond 5 mV: {result['wrong']} wrong")
     print(f"notch_db = {spectrum.notch_db(bits):.3f}")
     print(f"tone_dbfs = {tone:.3f}")
     print(f"fullscale_v = {AMPLITUDE / 10 ** (tone / 20):.4f}")
