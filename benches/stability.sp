@@ -15,6 +15,14 @@ xrloop injection xbias.sense 0 sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
 vinject injection xbias.forced dc 0 ac 0
 iinject 0 injection dc 0 ac 0
 
+* the bias cell's start-up defeats ngspice's gmin and source stepping at tt,
+* and its transient fallback freezes the 1 kF loop-opening capacitors, so the
+* operating point is guided to the running state
+.nodeset v(xbias.start)=1.78 v(xbias.charged)=1.8 v(xbias.charging)=0 v(xbias.degen)=0.076
+.nodeset v(xbias.ngate)=0.72 v(xbias.pgate)=1.02 v(xbias.mirror)=1.12 v(xbias.tail)=0.59
+.nodeset v(xbias.drive)=1.15 v(xbias.comp)=1.15 v(xbias.ref)=1.2 v(xbias.forced)=1.2 v(xbias.sense)=1.2
+.nodeset v(xbias.dref)=0.66 v(xbias.nref)=0.72 v(nbias)=0.72 v(dbias)=0.66 v(vcm)=0.9
+
 * input transconductor as in the modulator
 vinp sp 0 0.9
 vinn sn 0 0.9
