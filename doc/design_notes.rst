@@ -157,3 +157,31 @@ Comparator decisions inverted by the integration at ff_hot
    circuit gives 19.8 dB at ff_hot and 24.3 dB at tt. The loop bench also
    counts decisions that disagree with the sign of a2 by more than 5 mV, and
    fails its run above 3% of the cycles.
+
+Common-mode relaxation of the resonator at ss_cold
+   At ss_cold the trim search found no peak at most f codes, and ngspice's
+   operating point fell back to a transient one with node A at 1.57 V and
+   node B at 0.46 V. The circuit had no second DC state. Both node common
+   modes swung rail to rail in antiphase: a tail with 0.2 V of headroom
+   starved on a small node dip, the OTA's output flew high, and its slow
+   CMFB integrator wound the main load off, which the fast path (a third of
+   the load) could not make up. The OTA now has a fixed load of 10 units
+   outside any loop, a smaller trimmed load, and lvt fast CMFB loads, so the
+   fast path covers at least 0.78 of the trimmed load. From forced extreme
+   starts and after 10 ns and 20 us supply ramps, the node common modes
+   settle near vcm at every corner.
+
+Capacitor range short at the corners
+   With the first array, resonator 2 reached only 24.42 MHz at code 0 at
+   ss_cold (its coupling transconductor loads node A more than the input
+   one does), while resonator 1 needed code 59 of 63 at ff_hot. The fixed
+   MIM part was cut by 5.5% and the unit raised by 4%, so resonator 2 trims
+   at code 2 at ss_cold and resonator 1 at code 60 at ff_hot. The largest
+   step is now about 1.25%, above the plan's 1.2% aim, for at most 0.63%
+   of trim error.
+
+Stability deck with a fallen-back operating point
+   At tt the stability deck's operating point fell back to a transient one,
+   which froze the 1 kF loop-opening capacitors at arbitrary voltages and
+   gave 51.8 degrees. The deck now sets .nodeset values for the bias cell's
+   inner nodes and gives 61.2 degrees at tt.
