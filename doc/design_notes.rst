@@ -185,3 +185,19 @@ Stability deck with a fallen-back operating point
    which froze the 1 kF loop-opening capacitors at arbitrary voltages and
    gave 51.8 degrees. The deck now sets .nodeset values for the bias cell's
    inner nodes and gives 61.2 degrees at tt.
+
+Supply rejection at ss_cold, first two attempts
+   With 20 mismatch samples at ss_cold the supply rejection of resonator 1 is
+   22.1 dB at worst (13 samples under 34 dB), against 35.3 dB at tt and
+   44.3 dB at ff_hot. Removing the two idle DACs from the worst sample gives
+   60 dB, and an ideal dbias gives 33 dB, so both the ripple on dbias and
+   the DAC cell's own coupling from its switch gates (at vdd in the split
+   state) into its tails matter. The first attempt, the 100 kohm and 4 pF
+   filters on dbias and nbias, lifted tt from 31.2 to 35.3 dB but left
+   ss_cold at 22.1 dB. The second attempt, 3 pF from the reference
+   amplifier's output to vdd, cut the ripple at the DAC copy's diode from
+   0.34 to 0.035 V/V but dbias itself only from 6.9 to 4.4 mV/V, gave
+   24.0 dB at ss_cold, and dropped the reference loop's phase margin to
+   43.9 degrees at ff_hot, so it was taken out. The row stays open. A
+   cascoded DAC tail, which would hold the tail current against the switch
+   node and keep the tails' kickback off dbias, is the next candidate.

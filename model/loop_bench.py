@@ -100,6 +100,8 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES) -> str:
         "cout out 0 20f",
         loop_nodesets(corner),
         "coutb outb 0 20f",
+        "* gear, because trapezoidal steps of about 60 ps invert the comparator's regeneration at ff_hot",
+        ".option method=gear",
         ".control",
         "set num_threads=1",
         "save v(out) v(clk) i(vdd) v(xdut.a1p) v(xdut.a1n) v(xdut.b1p) v(xdut.b1n)"
