@@ -154,20 +154,20 @@ C {lab_pin.sym} 1480 -150 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1480 -180 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1860 -180 0 0 {name=l41 lab=en}
 C {lab_pin.sym} 1900 -150 0 1 {name=l42 lab=ap}
-C {lab_pin.sym} 1900 -210 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1900 -180 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 1900 -210 0 1 {name=l43 lab=rail}
+C {lab_pin.sym} 1900 -180 0 1 {name=l44 lab=rail}
 C {lab_pin.sym} 2280 -180 0 0 {name=l45 lab=db}
 C {lab_pin.sym} 2320 -150 0 1 {name=l46 lab=ap}
-C {lab_pin.sym} 2320 -210 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 2320 -180 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 2320 -210 0 1 {name=l47 lab=rail}
+C {lab_pin.sym} 2320 -180 0 1 {name=l48 lab=rail}
 C {lab_pin.sym} 180 40 0 0 {name=l49 lab=ap}
 C {lab_pin.sym} 220 10 0 1 {name=l50 lab=an}
 C {lab_pin.sym} 220 70 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 220 40 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 600 40 0 0 {name=l53 lab=ap}
 C {lab_pin.sym} 640 70 0 1 {name=l54 lab=an}
-C {lab_pin.sym} 640 10 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 640 40 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 640 10 0 1 {name=l55 lab=rail}
+C {lab_pin.sym} 640 40 0 1 {name=l56 lab=rail}
 C {lab_pin.sym} 1020 40 0 0 {name=l57 lab=en}
 C {lab_pin.sym} 1060 10 0 1 {name=l58 lab=bn}
 C {lab_pin.sym} 1060 70 0 1 {name=l59 lab=xb}
@@ -178,17 +178,28 @@ C {lab_pin.sym} 1480 70 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1480 40 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1860 40 0 0 {name=l65 lab=en}
 C {lab_pin.sym} 1900 70 0 1 {name=l66 lab=bn}
-C {lab_pin.sym} 1900 10 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1900 40 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1900 10 0 1 {name=l67 lab=rail}
+C {lab_pin.sym} 1900 40 0 1 {name=l68 lab=rail}
 C {lab_pin.sym} 2280 40 0 0 {name=l69 lab=d}
 C {lab_pin.sym} 2320 70 0 1 {name=l70 lab=bn}
-C {lab_pin.sym} 2320 10 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 2320 40 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 2320 10 0 1 {name=l71 lab=rail}
+C {lab_pin.sym} 2320 40 0 1 {name=l72 lab=rail}
 C {lab_pin.sym} 180 260 0 0 {name=l73 lab=bn}
 C {lab_pin.sym} 220 230 0 1 {name=l74 lab=bp}
 C {lab_pin.sym} 220 290 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 220 260 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 600 260 0 0 {name=l77 lab=bn}
 C {lab_pin.sym} 640 290 0 1 {name=l78 lab=bp}
-C {lab_pin.sym} 640 230 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 640 260 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 640 230 0 1 {name=l79 lab=rail}
+C {lab_pin.sym} 640 260 0 1 {name=l80 lab=rail}
+T {driver rail filter} 1000 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 560 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 530 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1040 590 0 1 {name=l82 lab=rail}
+C {lab_pin.sym} 1020 560 0 0 {name=l83 lab=vss}
+T {about 100k with C1, 2.5 MHz corner} 1090 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 560 0 0 {name=C1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 530 0 1 {name=l84 lab=rail}
+C {lab_pin.sym} 1460 590 0 1 {name=l85 lab=vss}
+T {rail decoupling, 0.65 pF} 1510 530 0 0 0.2 0.2 {}
+T {the switch gates sit at the driver rail in the split state, and vdd ripple on them reached the outputs through the tail nodes, so the rail is filtered} 1000 660 0 0 0.2 0.2 {}

@@ -201,3 +201,18 @@ Supply rejection at ss_cold, first two attempts
    43.9 degrees at ff_hot, so it was taken out. The row stays open. A
    cascoded DAC tail, which would hold the tail current against the switch
    node and keep the tails' kickback off dbias, is the next candidate.
+
+Supply rejection at ss_cold, third attempt
+   With ammeters on the DACs of the worst ss_cold sample, the path was found
+   to be the switch gates. The on switches sit close to saturation, so each
+   tail node follows the gate by 0.4 to 0.7 V/V, and the two halves' tail
+   nodes follow it differently with mismatch. A clean dbias changed nothing
+   in that sample. A cascode on the tail raised its output resistance about
+   18 times but added capacitance at the switch node and gave 18.4 dB, and
+   wider switches moved the supply gain only from 0.051 to 0.041 V/V. The
+   DAC drivers now run from a rail inside the cell that is fed through
+   100 kohm and decoupled by 0.65 pF (a 2.5 MHz corner). Every period one
+   driver output falls and rises whatever the data, so the rail's droop does
+   not depend on the data. The worst of 20 samples is now 43.5 dB at
+   ss_cold, 50.7 dB at tt and 50.9 dB at ff_hot, and the eld figures moved
+   by at most 6 ps.

@@ -102,7 +102,9 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - The planned G, C and linear range cannot fit 5 mW.
      - serious
      - G and C are halved (0.4 mS, 2.5 pF), with the input and coupling
-       transconductors and the DAC currents.
+       transconductors and the DAC currents. The whole modulator draws
+       4.06 mW at tt (loop bench, schematic), above the 3.5 mW aim and
+       within the 5 mW row.
      - loop bench ``power_mw`` at tt
    * - C4
      - The DAC reference is left out of the start-up and stability checks.

@@ -24,23 +24,23 @@ Every figure below is from the schematic in ngspice, after trim, from the run na
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
-| notch at fs/4, 360 cycles at -6 dBFS (dB) | RESULT | RESULT | RESULT | at least 15 | loop |
-| tone level for a -6 dBFS input (dBFS) | RESULT | RESULT | RESULT | | loop |
-| full scale (V peak differential) | RESULT | RESULT | RESULT | 0.5 within 1 dB | loop |
-| peak state over the OTA linear range (%) | RESULT | RESULT | RESULT | at most 80 | loop |
-| power (mW) | RESULT | | | at most 5 at tt | loop |
-| f0 error after trim, worst resonator (%) | RESULT | RESULT | RESULT | at most 1 | trim |
-| untrimmed f0 at mid code, worst resonator (%) | RESULT | RESULT | RESULT | reported | trim |
-| Q at the trimmed code, lowest resonator | RESULT | RESULT | RESULT | 25 to 250 | resonator_q |
-| ringing decay over 360 cycles, least (dB) | RESULT | RESULT | RESULT | at least 3 | resonator_q |
-| supply rejection, worst of 20 mismatch samples (dB) | RESULT | RESULT | RESULT | at least 34 | psrr |
-| excess loop delay, worse of -40 and 85 C (ns) | RESULT | RESULT | RESULT | at most 1.0 | eld |
-| CMFB and reference loop phase margin, least (deg) | RESULT | RESULT | RESULT | at least 45 | stability |
-| reference settling after a supply ramp (us) | RESULT | RESULT | RESULT | at most 5 | startup |
+| notch at fs/4, 360 cycles at -6 dBFS (dB) | 20.9 | 20.9 | 21.1 | at least 15 | loop |
+| tone level for a -6 dBFS input (dBFS) | -6.20 | -6.18 | -6.00 | | loop |
+| full scale (V peak differential) | 0.510 | 0.509 | 0.499 | 0.5 within 1 dB | loop |
+| peak state over the OTA linear range (%) | 50.4 | 61.8 | 53.1 | at most 80 | loop |
+| power (mW) | 4.09 | 2.77 | 5.97 | at most 5 at tt | loop |
+| f0 error after trim, worst resonator (%) | 0.43 | 0.39 | 0.27 | at most 1 | trim |
+| untrimmed f0 at mid code, worst resonator (%) | -7.7 | -26.6 | +24.4 | reported | trim |
+| Q at the trimmed code, lowest resonator | 66.0 | 56.8 | 55.0 | 25 to 250 | resonator_q |
+| ringing decay over 360 cycles, least (dB) | 14.4 | 29.6 | 19.9 | at least 3 | resonator_q |
+| supply rejection, worst of 20 mismatch samples (dB) | 50.7 | 43.5 | 50.9 | at least 34 | psrr |
+| excess loop delay, worse of -40 and 85 C (ns) | 0.135 | 0.203 | 0.097 | at most 1.0 | eld |
+| CMFB and reference loop phase margin, least (deg) | 61.2 | 67.2 | 56.9 | at least 45 | stability |
+| reference settling after a supply ramp (us) | 2.83 | 3.45 | 2.27 | at most 5 | startup |
 
 The SNDR row (model, 65,536 samples) and the model's agreement with the transistor loop wait for the behavioural model. The supply-rejection row is held to the schematic until resonator 1 is drawn and extracted. Items not met or not built are listed in `signoff/pending`.
 
-The 360-cycle transistor loop at tt RUNTIME.
+The loop bench at tt, which trims both resonators and then runs the 360-cycle transistor modulator, took 487 s of CPU time and at most 292 MB of memory (`/usr/bin/time -v` around `signoff sim signoff/bandpass.toml loop --corner tt`, on an otherwise idle machine). The transient runs with gear integration and a 0.2 ns maximum step.
 
 ## Getting started
 
