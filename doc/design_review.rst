@@ -25,21 +25,24 @@ or signoff run that covers the case, or says that nothing covers it yet.
        damping are rejected. The ringing test uses a kick of about 10 mV and
        reads the late-cycle envelope.
      - ``tests/test_trim.py`` (negative-damping pick), resonator_q bench at
-       every corner, fault ``qneg_always_on_oversized``
+       every corner, fault ``qneg_degeneration_short``
    * - R2
      - With a constant-gm reference for the DACs, full scale moves by 2 to 5 dB
        over corners.
      - serious
      - The DAC unit current is a fraction of vdd across a res_high_po resistor,
        the kit type of the input transconductor's degeneration.
-     - loop bench prints ``fullscale_v`` at every corner
+     - loop bench prints ``fullscale_v`` at every corner: 0.510, 0.501 and
+       0.502 V at tt, ss_cold and ff_hot (schematic, after trim)
    * - R3
      - With unit coupling, resonator 2 swings about three times as far as
        resonator 1.
      - serious
      - The coupling transconductor and k2r, k2h are scaled together so that
        both resonators peak alike. The bitstream is unchanged.
-     - loop bench prints the peak of every state at every corner
+     - loop bench prints the peak of every state at every corner. The worst
+       state is 50.4, 69.4 and 43.3% of the OTA linear span at tt, ss_cold
+       and ff_hot (schematic, after trim)
    * - R4
      - A noise aim of 30 nV/rtHz cannot coexist with the state swing.
      - serious

@@ -20,15 +20,15 @@ The loop is the fs/4 structure derived from a second-order lowpass prototype by 
 
 ## Results
 
-Every figure below is from the schematic in ngspice, after trim, from the run named beside it. "loop tt" is `signoff sim signoff/bandpass.toml loop --corner tt`, and likewise for the other benches and corners. The behavioural model and the drawn layout do not exist yet, so no figure comes from either.
+Every figure below is from the schematic in ngspice, after trim except the untrimmed f0, from the run named beside it. "loop tt" is `signoff sim signoff/bandpass.toml loop --corner tt`, and likewise for the other benches and corners. The behavioural model and the drawn layout do not exist yet, so no figure comes from either.
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
-| notch at fs/4, 360 cycles at -6 dBFS (dB) | 20.9 | 20.9 | 21.1 | at least 15 | loop |
-| tone level for a -6 dBFS input (dBFS) | -6.20 | -6.18 | -6.00 | | loop |
-| full scale (V peak differential) | 0.510 | 0.509 | 0.499 | 0.5 within 1 dB | loop |
-| peak state over the OTA linear range (%) | 50.4 | 61.8 | 53.1 | at most 80 | loop |
-| power (mW) | 4.09 | 2.77 | 5.97 | at most 5 at tt | loop |
+| notch at fs/4, 360 cycles at -6 dBFS (dB) | 20.9 | 23.1 | 24.3 | at least 15 | loop |
+| tone level for a -6 dBFS input (dBFS) | -6.20 | -6.03 | -6.06 | | loop |
+| full scale (V peak differential) | 0.510 | 0.501 | 0.502 | 0.5 within 1 dB | loop |
+| peak state over the OTA linear range (%) | 50.4 | 69.4 | 43.3 | at most 80 | loop |
+| power (mW) | 4.09 | 2.75 | 5.89 | at most 5 at tt | loop |
 | f0 error after trim, worst resonator (%) | 0.43 | 0.39 | 0.27 | at most 1 | trim |
 | untrimmed f0 at mid code, worst resonator (%) | -7.7 | -26.6 | +24.4 | reported | trim |
 | Q at the trimmed code, lowest resonator | 66.0 | 56.8 | 55.0 | 25 to 250 | resonator_q |
