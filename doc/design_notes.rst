@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and its fix. All
-were seen on the schematic in ngspice.
+were seen on the schematic in ngspice. The figures come from the project's
+benches at the corner named, or from one-off diagnostic decks of the same
+cells, which are not kept.
 
 Bias and references
 -------------------
