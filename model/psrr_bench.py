@@ -1,54 +1,102 @@
-"""Supply rejection of resonator 1 with its bias, at the trimmed codes."""
+"""Supply rejection of resonator 1 in the open modulator, worst over the DAC states the loop holds."""
 
+import re
 import sys
 
 import numpy as np
 
-from . import ngspice
-from .ngspice import Corner, bits_of
-from .resonator_bench import fixture, trim_resonator
+from . import ngspice, toplevel
+from .ngspice import Corner
+from .resonator_bench import (MID_F, MID_Q, NODES, fixture, loop_states, nodesets,
+                              trim_resonator)
 
 F_TEST = 25e6
+FIGURE = re.compile(r"^(signal|supply)_(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def psrr_deck(corner: Corner, f_code: int, q_code: int) -> str:
-    vdd = corner.vdd
-    lines = [l for l in fixture(corner, 1).splitlines()
-             if not (l.startswith("vf") or l.startswith("vq") or l.startswith("vdd "))]
-    lines.append(f"vdd vdd 0 dc {vdd} ac 0")
-    lines += [f"vf{i} f{i} 0 dc {vdd * b}" for i, b in enumerate(bits_of(f_code, 6))]
-    lines += [f"vq{i} q{i} 0 dc {vdd * b}" for i, b in enumerate(bits_of(q_code, 3))]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
-        "let sig = mag(v(ap) - v(an))",
-        "wrdata signal.txt sig",
-        "alter @vinp[acmag] = 0",
-        "alter @vinn[acmag] = 0",
-        "alter @vdd[acmag] = 1",
-        f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
-        "let sup = mag(v(ap) - v(an))",
-        "wrdata supply.txt sup",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def dac_currents(netlist: toplevel.Netlist) -> list:
+    """Control lines that keep each DAC's whole current, read at the all-split operating point."""
+    lines = ["op", "set split_plot = $curplot", "setplot const"]
+    for dac in netlist.instances_of("dac"):
+        meters = [f"{{$split_plot}}.vmeter_{dac.name}_{port}#branch" for port in ("outp", "outn")]
+        lines.append(f"let whole_{dac.name} = {' + '.join(meters)}")
+    return lines
+
+
+def state_lines(netlist: toplevel.Netlist, state, vdd: float) -> list:
+    """Control lines that set one DAC state, cancel its differential DC current and run both .ac."""
+    lines = [f"alter vclock dc={vdd if state.clock_high else 0}"]
+    excess = {node: [] for pair in NODES.values() for node in pair}
+    for dac in netlist.instances_of("dac"):
+        sign = state.of(dac.name)
+        levels = {"en": vdd if sign else 0, "d": vdd if sign > 0 else 0,
+                  "db": vdd if sign <= 0 else 0}
+        lines += [f"alter v{dac.name}_{port} dc={level}" for port, level in levels.items()]
+        outp, outn = dac.nets[5:7]
+        if sign and outp in excess:
+            # a steered DAC sinks its whole current from one side instead of half from each
+            excess[outp].append(f"{sign / 2:+g} * const.whole_{dac.name}")
+            excess[outn].append(f"{-sign / 2:+g} * const.whole_{dac.name}")
+    for node, terms in excess.items():
+        lines += [f"let excess_{node} = 0 {' '.join(terms)}",
+                  f"alter ibalance_{node} dc = $&excess_{node}"]
+
+    p, n = NODES[1]
+    for kind, signal, supply in (("signal", 0.5, 0), ("supply", 0, 1)):
+        lines += [
+            f"alter @vinp[acmag] = {signal}",
+            f"alter @vinn[acmag] = {signal}",
+            f"alter @vdd[acmag] = {supply}",
+            f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
+            f"let gain = mag(v({p}) - v({n}))",
+            f'echo "{kind}_{state.name} = $&gain"',
+        ]
+    return lines
+
+
+def psrr_deck(corner: Corner, codes: dict) -> tuple:
+    netlist = toplevel.Netlist.read()
+    states = loop_states(netlist)
+    balance = {node: 0.0 for pair in NODES.values() for node in pair}
+    deck = fixture(corner, codes=codes, balance=balance).replace(
+        f"vdd vdd 0 dc {corner.vdd}", f"vdd vdd 0 dc {corner.vdd} ac 0")
+    control = [".control", "set num_threads=1", *dac_currents(netlist)]
+    for state in states:
+        control += state_lines(netlist, state, corner.vdd)
+    control += [".endc", ".end"]
+    return deck + "\n" + nodesets(corner) + "\n" + "\n".join(control) + "\n", states
+
+
+def rejection(text: str, states: list) -> dict:
+    """psrr in dB for every state; a state without both gains fails."""
+    found = {}
+    for kind, name, value in FIGURE.findall(text):
+        found[(kind, name)] = float(value)
+    result = {}
+    for state in states:
+        signal = found.get(("signal", state.name))
+        supply = found.get(("supply", state.name))
+        if signal is None or supply is None:
+            raise ngspice.SimulationError(f"state {state.name} printed no gain")
+        if not (np.isfinite(signal) and np.isfinite(supply)) or signal <= 0 or supply <= 0:
+            raise ngspice.SimulationError(f"state {state.name}: unusable gains {signal}, {supply}")
+        result[state.name] = (20 * np.log10(signal / supply), signal, supply)
+    return result
 
 
 def main() -> int:
     corner = Corner.from_environment()
-    print("figures from the schematic netlists, after trim")
+    print("figures from the schematic netlists, resonator 1 after trim, loop held open at the DAC inputs")
     r = trim_resonator(corner, 1)
-    workdir = corner.workdir / "psrr"
-    ngspice.run(psrr_deck(corner, r.f_code, r.q_code), workdir, "psrr")
-    signal = ngspice.read_table(workdir / "signal.txt", 2)[0, 1]
-    supply = ngspice.read_table(workdir / "supply.txt", 2)[0, 1]
-    if not (np.isfinite(signal) and np.isfinite(supply)) or signal <= 0 or supply <= 0:
-        raise ngspice.SimulationError(f"unusable gains: signal {signal}, supply {supply}")
-    print(f"resonator 1: f code {r.f_code}, q code {r.q_code}")
-    print(f"signal gain {signal:.4g} V/V, supply gain {supply:.4g} V/V")
-    print(f"psrr_db = {20 * np.log10(signal / supply):.3f}")
+    deck, states = psrr_deck(corner, {1: (r.f_code, r.q_code), 2: (MID_F, MID_Q)})
+    text = ngspice.run(deck, corner.workdir / "psrr", "psrr")
+    table = rejection(text, states)
+    print(f"resonator 1: f code {r.f_code}, q code {r.q_code}, f0 {r.f0 / 1e6:.4f} MHz, q {r.q:.1f}")
+    for name, (db, signal, supply) in table.items():
+        print(f"dacs {name}: signal {signal:.4g} V/V, supply {supply:.4g} V/V, {db:.2f} dB")
+    worst = min(table, key=lambda k: table[k][0])
+    print(f"worst state {worst}")
+    print(f"psrr_db = {table[worst][0]:.3f}")
     return 0
 
 

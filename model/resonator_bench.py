@@ -1,68 +1,115 @@
 """Resonator fixtures in their loop loads, and the .ac sweeps of the trim search."""
 
 import re
-
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, toplevel
 from .ngspice import Corner, bits_of
 from .trim import (F_CODES, Q_CODES, Response, TrimResult, peak_from_ac, pick_f,
                    refine_code, trim)
 
-# DAC multiples and coupling, as placed in spice/slate_bandpass.sp
-DAC_UNITS = {"k4r": 7, "k4h": 17, "k2r": 3, "k2h": 14}
-COUPLING_UNITS = 4
 SOURCE_OHMS = 200
+CLOCK_OHMS = 50
+INPUT_CM = 0.9
+MID_F = 32
+MID_Q = 3
 COARSE = (200, 12e6, 45e6)
 COARSE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 REFINE_ROUNDS = 3
 FINE_SPAN = 0.04
 FINE_POINTS = 401
+# resonator 2 is read against node a1, so resonator 1's peak drops out
+RESPONSE = {1: "(v(a1p) - v(a1n)) / (v(inp) - v(inn))",
+            2: "(v(a2p) - v(a2n)) / (v(a1p) - v(a1n))"}
+NODES = {1: ("a1p", "a1n"), 2: ("a2p", "a2n")}
+DAC_PORTS = ("d", "db", "en")
 
 
-def fixture(corner: Corner, which: int, drive: str = "ac") -> str:
-    """Resonator `which` (1 or 2) with its bias and the loads it has in the loop.
+@dataclass
+class DacState:
+    """Each DAC split (0) or steered to +1 or -1, with the clock pin's level."""
+    steer: dict = field(default_factory=dict)
+    clock_high: bool = False
+    name: str = "split"
 
-    Resonator 1 is driven by the input gm from a 200 ohm source, resonator 2
-    by the coupling gm from a source at the node common mode. The idle DACs
-    (split) and, for resonator 2, the comparator load node A as in the loop.
+    def of(self, dac: str) -> int:
+        return self.steer.get(dac, 0)
+
+
+SPLIT = DacState()
+
+
+def loop_states(netlist: toplevel.Netlist) -> list:
+    """The states the loop holds: all split, and each window's DACs steered either way.
+
+    While clk is high the RZ DACs (enabled by ck) carry the decision and the
+    HRZ DACs are split; while clk is low it is the other way round.
+    """
+    rz = [d.name for d in netlist.instances_of("dac") if d.nets[4] == "ck"]
+    hrz = [d.name for d in netlist.instances_of("dac") if d.nets[4] == "ckb"]
+    if not rz or not hrz:
+        raise toplevel.NetlistError("the DAC enables are not on ck and ckb")
+    states = [SPLIT]
+    for sign, word in ((1, "plus"), (-1, "minus")):
+        states.append(DacState({d: sign for d in rz}, True, f"rz_{word}"))
+        states.append(DacState({d: sign for d in hrz}, False, f"hrz_{word}"))
+    return states
+
+
+def ports(corner: Corner) -> dict:
+    return toplevel.ports_of(corner.netlist)
+
+
+def fixture(corner: Corner, state: DacState = SPLIT, drive: str = "ac",
+            codes: dict | None = None, balance: dict | None = None) -> str:
+    """The modulator's own netlist with the loop held open at the DAC inputs.
+
+    Every DAC's data and enable come from the bench, and each DAC output
+    passes an ammeter. The input is driven from a 200 ohm source at its
+    common mode, clk is static, and balance (node to amperes) cancels the
+    differential DC current of steered DACs.
     """
     vdd = corner.vdd
-    half = SOURCE_OHMS / 2
+    netlist = toplevel.Netlist.read()
+    known = ports(corner)
+    sources = []
+    for dac in netlist.instances_of("dac"):
+        for port in DAC_PORTS:
+            netlist.cut(dac.name, port, f"{dac.name}_{port}", known)
+        sign = state.of(dac.name)
+        level = {"en": vdd if sign else 0, "d": vdd if sign > 0 else 0,
+                 "db": vdd if sign < 0 or not sign else 0}
+        sources += [f"v{dac.name}_{p} {dac.name}_{p} 0 dc {level[p]}" for p in DAC_PORTS]
+        for port in ("outp", "outn"):
+            sources.append(netlist.ammeter(dac.name, port, known, f"meter_{dac.name}_{port}"))
+
     ac_p = " ac 0.5" if drive == "ac" else ""
     ac_n = " ac 0.5 180" if drive == "ac" else ""
-    if which == 1:
-        driver = "\n".join([
-            f"vinp sp 0 dc 0.9{ac_p}",
-            f"vinn sn 0 dc 0.9{ac_n}",
-            f"rsp sp inp {half}",
-            f"rsn sn inn {half}",
-            "xgin vdd 0 inp inn ap an nbias gm",
-        ])
-        dacs = [("k4r", DAC_UNITS["k4r"]), ("k4h", DAC_UNITS["k4h"])]
-        extra = ""
-    else:
-        driver = "\n".join([
-            f"vinp inp 0 dc {vdd / 2}{ac_p}",
-            f"vinn inn 0 dc {vdd / 2}{ac_n}",
-            f"xgc vdd 0 inp inn ap an nbias gm m={COUPLING_UNITS}",
-        ])
-        dacs = [("k2r", DAC_UNITS["k2r"]), ("k2h", DAC_UNITS["k2h"])]
-        extra = "xcmp vdd 0 ap an 0 cmpp cmpn comparator"
+    half = SOURCE_OHMS / 2
     lines = [
-        f"* resonator {which} fixture at {corner.name}",
-        ngspice.includes(corner, ("resonator",)),
+        f"* modulator held open at {corner.name}, dacs {state.name}",
+        ngspice.includes(corner, toplevel.LEVELS),
         f"vdd vdd 0 dc {vdd}",
-        "xbias vdd 0 vcm nbias dbias bias",
-        driver,
-        "xres vdd 0 ap an bp bn vcm q0 q1 q2 f0 f1 f2 f3 f4 f5 nbias resonator",
+        f"vinp sp 0 dc {INPUT_CM}{ac_p}",
+        f"vinn sn 0 dc {INPUT_CM}{ac_n}",
+        f"rsp sp inp {half}",
+        f"rsn sn inn {half}",
+        f"vclock clocksource 0 dc {vdd if state.clock_high else 0}",
+        f"rclock clocksource clk {CLOCK_OHMS}",
+        *netlist.lines(),
+        *sources,
     ]
-    for name, units in dacs:
-        lines.append(f"xd{name} vdd 0 0 vdd 0 ap an dbias dac m={units}")
-    if extra:
-        lines.append(extra)
-    lines += [f"vf{i} f{i} 0 dc 0" for i in range(6)]
-    lines += [f"vq{i} q{i} 0 dc 0" for i in range(3)]
+    codes = codes or {}
+    pins = toplevel.code_pins(netlist.pins)
+    for which in (1, 2):
+        f_code, q_code = codes.get(which, (MID_F, MID_Q))
+        lines += [f"v{pin} {pin} 0 dc {vdd * b}"
+                  for pin, b in zip(pins[which]["f"], bits_of(f_code, 6))]
+        lines += [f"v{pin} {pin} 0 dc {vdd * b}"
+                  for pin, b in zip(pins[which]["q"], bits_of(q_code, 3))]
+    for node, amperes in (balance or {}).items():
+        lines.append(f"ibalance_{node} 0 {node} dc {amperes:.6e}")
     return "\n".join(lines)
 
 
@@ -70,72 +117,71 @@ _NODESETS = {}
 NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def nodesets(corner: Corner, which: int) -> str:
-    """.nodeset lines from one operating point of the fixture.
+def nodesets(corner: Corner) -> str:
+    """.nodeset lines from one operating point of the open modulator, all DACs split.
 
     The bias cell's start-up makes the plain operating point slow to find
-    (gmin stepping fails and source stepping takes about 2 s), so every
-    later analysis of the same fixture starts from this solution.
+    (gmin stepping fails and source stepping takes seconds), so every later
+    analysis starts from this solution.
     """
-    key = (str(corner.workdir), which)
+    key = str(corner.workdir)
     if key not in _NODESETS:
-        workdir = corner.workdir / f"resonator{which}"
-        deck = fixture(corner, which) + "\n" + "\n".join(
+        workdir = corner.workdir / "fixture"
+        deck = fixture(corner) + "\n" + "\n".join(
             [".control", "set num_threads=1", "op", "print all > nodes.txt", ".endc", ".end"]) + "\n"
-        ngspice.run(deck, workdir, "operating_point")
+        text = ngspice.run(deck, workdir, "operating_point")
+        if "transient op" in text.lower():
+            raise ngspice.SimulationError("the open modulator's operating point did not converge")
         lines = []
         for line in (workdir / "nodes.txt").read_text().splitlines():
             m = NODE_LINE.match(line)
-            if m and "#" not in m.group(1):
+            if m and "#" not in m.group(1) and not m.group(1).startswith(("i(", "@")):
                 lines.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
-        if len(lines) < 10:
-            raise ngspice.SimulationError("the fixture's operating point holds too few nodes")
+        if len(lines) < 50:
+            raise ngspice.SimulationError("the open modulator's operating point holds too few nodes")
         _NODESETS[key] = "\n".join(lines)
     return _NODESETS[key]
 
 
-def loop_nodesets(corner: Corner) -> str:
-    """The fixtures' operating points, renamed into the modulator's hierarchy.
+def loop_nodesets(corner: Corner, instance: str = "xdut") -> str:
+    """The open modulator's operating point, renamed into the closed loop's hierarchy.
 
     The modulator's own operating point fails in ngspice, and the fallback
     (a transient operating point) leaves resonator 2 latched a volt off
     balance, which costs a microsecond of the 360-cycle run to recover.
+    Only nets that the closed loop has under the same name are kept.
     """
-    lines = []
-    for which in (1, 2):
-        rename = {"ap": f"a{which}p", "an": f"a{which}n", "bp": f"b{which}p", "bn": f"b{which}n"}
-        if which == 1:
-            rename.update({"nbias": "nbias", "dbias": "dbias", "vcm": "vcm"})
-        prefixes = {"xres.": f"xres{which}.", "xgin.": "xgin.", "xgc.": "xgc."}
-        if which == 1:
-            prefixes["xbias."] = "xbias."
-        for line in nodesets(corner, which).splitlines():
-            name, value = line[len(".nodeset v("):].split(")=")
-            if name in rename:
-                target = rename[name]
-            else:
-                head = next((p for p in prefixes if name.startswith(p)), None)
-                if head is None:
-                    continue
-                target = prefixes[head] + name[len(head):]
-            lines.append(f".nodeset v(xdut.{target})={value}")
-    return "\n".join(lines)
+    netlist = toplevel.Netlist.read()
+    inner = netlist.nets() - set(netlist.pins)
+    keep = []
+    for line in nodesets(corner).splitlines():
+        name, value = line[len(".nodeset v("):].split(")=")
+        top = name.split(".", 1)[0]
+        if "." in name and netlist_has(netlist, top) or name in inner:
+            keep.append(f".nodeset v({instance}.{name})={value}")
+    return "\n".join(keep)
 
 
-def code_lines(prefix: str, code: int, width: int, vdd: float) -> list:
-    return [f"alter v{prefix}{i} dc={vdd if b else 0}" for i, b in enumerate(bits_of(code, width))]
+def netlist_has(netlist: toplevel.Netlist, element: str) -> bool:
+    return any(e.name.lower() == element.lower() for e in netlist.elements)
+
+
+def code_lines(which: int, f_code: int, q_code: int, vdd: float) -> list:
+    pins = toplevel.code_pins(toplevel.Netlist.read().pins)[which]
+    lines = [f"alter v{pin} dc={vdd * b}" for pin, b in zip(pins["f"], bits_of(f_code, 6))]
+    return lines + [f"alter v{pin} dc={vdd * b}" for pin, b in zip(pins["q"], bits_of(q_code, 3))]
 
 
 def _sweep(corner: Corner, which: int, name: str, settings: list) -> list:
     """One ngspice run of .ac sweeps; settings are (f_code, q_code, points, start, stop)."""
     control = [".control", "set num_threads=1"]
     for index, (f_code, q_code, points, start, stop) in enumerate(settings):
-        control += code_lines("f", f_code, 6, corner.vdd)
-        control += code_lines("q", q_code, 3, corner.vdd)
+        control += code_lines(which, f_code, q_code, corner.vdd)
         control += [f"ac lin {points} {start:.6g} {stop:.6g}",
-                    f"wrdata {name}_{index}.txt v(ap)-v(an)"]
+                    f"let response = {RESPONSE[which]}",
+                    f"wrdata {name}_{index}.txt response"]
     control += [".endc", ".end"]
-    deck = fixture(corner, which) + "\n" + nodesets(corner, which) + "\n" + "\n".join(control) + "\n"
+    deck = fixture(corner) + "\n" + nodesets(corner) + "\n" + "\n".join(control) + "\n"
     workdir = corner.workdir / f"resonator{which}"
     ngspice.run(deck, workdir, name)
     responses = []

@@ -4,46 +4,58 @@ import sys
 
 import numpy as np
 
-from . import ngspice
-from .ngspice import Corner, bits_of
-from .resonator_bench import fixture, sweep_f, sweep_q, trim_resonator, write_codes
+from . import ngspice, toplevel
+from .ngspice import Corner
+from .resonator_bench import (NODES, SPLIT, fixture, nodesets, sweep_f, sweep_q,
+                              trim_resonator, write_codes)
 from .trim import TrimError, TrimResult, pick_f
 
 PERIOD = 10e-9
 CYCLES = 360
-# a short differential pulse on the driver moves node A by about 10 mV
-KICK_VOLTS = {1: 0.08, 2: 0.02}
-KICK_SECONDS = 10e-9
+# one RZ DAC steered this long moves its node A by about 10 mV
+KICK_SECONDS = {1: 1.0e-9, 2: 2.5e-9}
+KICK_START = 1e-9
+EDGE = 0.1e-9
 EARLY = (20, 60)
 LATE = (CYCLES - 40, CYCLES)
 
 
-def ringing_deck(corner: Corner, which: int, f_code: int, q_code: int) -> str:
+def kick_dac(netlist: toplevel.Netlist, which: int) -> str:
+    """The RZ DAC into node A of the resonator, the smaller of its two DACs."""
+    p, n = NODES[which]
+    for dac in netlist.instances_of("dac"):
+        if dac.nets[4] == "ck" and set(dac.nets[5:7]) == {p, n}:
+            return dac.name
+    raise toplevel.NetlistError(f"no RZ DAC on node A of resonator {which}")
+
+
+def ringing_deck(corner: Corner, which: int, codes: dict) -> str:
     vdd = corner.vdd
-    deck = fixture(corner, which, drive="none")
-    kick = KICK_VOLTS[which] / 2
-    start, stop = 1e-9, 1e-9 + KICK_SECONDS
-    # the driver sources become a differential pulse around their own common mode
+    netlist = toplevel.Netlist.read()
+    dac = kick_dac(netlist, which)
+    stop = KICK_START + KICK_SECONDS[which]
+    pulse = (f"pwl(0 0 {KICK_START:.4g} 0 {KICK_START + EDGE:.4g} {vdd} "
+             f"{stop:.4g} {vdd} {stop + EDGE:.4g} 0)")
     lines = []
-    for line in deck.splitlines():
+    for line in fixture(corner, SPLIT, drive="none", codes=codes).splitlines():
         name = line.split()[0] if line.strip() else ""
-        if name in ("vinp", "vinn"):
-            node, cm = line.split()[1], float(line.split()[4])
-            sign = 1 if name == "vinp" else -1
-            level = cm + sign * kick
-            line = (f"{name} {node} 0 pwl(0 {cm} {start} {cm} {start + 0.2e-9} {level} "
-                    f"{stop} {level} {stop + 0.2e-9} {cm})")
+        if name == f"v{dac}_en":
+            line = f"v{dac}_en {dac}_en 0 {pulse}"
+        elif name == f"v{dac}_d":
+            line = f"v{dac}_d {dac}_d 0 dc {vdd}"
+        elif name == f"v{dac}_db":
+            line = f"v{dac}_db {dac}_db 0 dc 0"
         lines.append(line)
-    codes = [f"vf{i} f{i} 0 dc {vdd * b}" for i, b in enumerate(bits_of(f_code, 6))]
-    codes += [f"vq{i} q{i} 0 dc {vdd * b}" for i, b in enumerate(bits_of(q_code, 3))]
-    lines = [l for l in lines if not (l.startswith("vf") or l.startswith("vq"))] + codes
+    p, n = NODES[which]
     lines += [
+        nodesets(corner),
+        ".option method=gear",
         ".control",
         "set num_threads=1",
-        "save v(ap) v(an)",
+        f"save v({p}) v({n})",
         f"tran 0.1n {CYCLES * PERIOD:.4g} 0 0.1n",
         "linearize",
-        "let a = v(ap) - v(an)",
+        f"let a = v({p}) - v({n})",
         "wrdata ring.txt a",
         ".endc",
         ".end",
@@ -91,9 +103,10 @@ def main() -> int:
     for which, r in codes.items():
         print(f"resonator {which}: f code {r.f_code}, q code {r.q_code}, f0 {r.f0 / 1e6:.4f} MHz")
         print(f"q = {r.q:.2f}")
-    for which, r in codes.items():
+    trimmed = {which: (r.f_code, r.q_code) for which, r in codes.items()}
+    for which in codes:
         workdir = corner.workdir / f"ring{which}"
-        ngspice.run(ringing_deck(corner, which, r.f_code, r.q_code), workdir, "ring")
+        ngspice.run(ringing_deck(corner, which, trimmed), workdir, "ring")
         table = ngspice.read_table(workdir / "ring.txt", 2)
         fall, early = decay_db(table[:, 0], table[:, 1])
         print(f"resonator {which}: early envelope {early * 1e3:.2f} mV")

@@ -13,7 +13,13 @@ xgin vdd vss inp inn a1p a1n nbias gm
 xres1 vdd vss a1p a1n b1p b1n vcm q1_0 q1_1 q1_2 f1_0 f1_1 f1_2 f1_3 f1_4 f1_5 nbias resonator
 
 * coupling scaled with k2r, k2h so both resonators peak alike
-xgc vdd vss a1p a1n a2p a2n nbias gm m=4
+xgc vdd vss a1p a1n a2p a2n nbias coupler
+
+* each node a carries the other's transconductor ports, so both resonators trim alike
+* the output copies are unbiased, because drain junctions and overlaps set their load
+xgcd vdd vss a2p a2n vdd vdd nbias coupler
+xgind vdd vss vss vss a2p a2n vss gm
+xgcod vdd vss vss vss a1p a1n vss coupler
 
 xres2 vdd vss a2p a2n b2p b2n vcm q2_0 q2_1 q2_2 f2_0 f2_1 f2_2 f2_3 f2_4 f2_5 nbias resonator
 
