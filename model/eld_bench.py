@@ -1,0 +1,498 @@
+"""Excess loop delay, loop delay and race margin of the quantizer and DACs on the modulator's own loads."""
+
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import ngspice, toplevel
+from .loop_bench import FLOP, INPUT_CM, kit_cell
+from .ngspice import Corner, bits_of
+from .resonator_bench import SOURCE_OHMS, loop_nodesets
+
+PERIOD = 10e-9
+CLOCK_START = 1e-9
+EDGE = 0.2e-9
+F_CODE = 32
+Q_CODE = 0
+MAX_STEP = 0.2e-9
+
+# differential input ramps through zero, one a period, alternating in direction
+RAMP_VOLTS = 0.3
+RAMP_SECONDS = 3e-9
+
+# aperture sweep: ramp crossings stepped across the comparator clock edge
+SWEEP_FIRST = 2
+SWEEP_CYCLES = 28
+SWEEP_SPAN = (-60e-12, 200e-12)
+BREAK_SPACING = 40e-12
+BREAK_WINDOW = (-0.1e-9, 0.6e-9)
+
+# settling of the driver rails, then the measured decisions
+MEASURED_FIRST = SWEEP_FIRST + SWEEP_CYCLES + 2
+MEASURED_CYCLES = 4
+SETTLE_SECONDS = 300e-9
+PRE_CYCLES = 3
+
+DECISION_VOLTS = 5e-3
+SPLIT_WINDOW = (-3.0e-9, -0.5e-9)
+ON_WINDOW = (1.2e-9, 3.2e-9)
+SWITCH_WINDOW = (-0.2e-9, 1.5e-9)
+RAIL_SETTLED_VOLTS = 2e-3
+RAIL_CONSTANTS = (10e-9, 1e-6)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Dac:
+    name: str
+    kind: str
+    data: str
+    datab: str
+    enable: str
+    meters: tuple
+
+
+@dataclass
+class Fixture:
+    """The top level with the comparator inputs cut and ammeters in the DAC outputs and supplies."""
+    lines: list
+    pins: list
+    clk: str
+    clkb: str
+    clkc: str
+    inputs: tuple
+    nodes: tuple
+    dacs: list
+    supplies: list
+    rails: list
+    regeneration: tuple
+
+
+def build_fixture(corner: Corner) -> Fixture:
+    netlist = toplevel.Netlist.read()
+    ports = toplevel.ports_of(corner.netlist)
+
+    def net(instance, port):
+        return instance.nets[ports[instance.model.lower()].index(port)]
+
+    clocks = netlist.instances_of("clkgen")
+    quantizers = netlist.instances_of("quantizer")
+    if len(clocks) != 1 or len(quantizers) != 1:
+        raise BenchError("the top level must hold one clkgen and one quantizer")
+    clock, quant = clocks[0], quantizers[0]
+    clk, clkb, clkc = net(clock, "clk"), net(clock, "clkb"), net(clock, "clkc")
+    if (net(quant, "clk"), net(quant, "clkb"), net(quant, "clkc")) != (clk, clkb, clkc):
+        raise BenchError("the quantizer is not clocked by clkgen")
+
+    # the slave latch takes the master's output on clk, the comparator sits in the quantizer
+    level = toplevel.Netlist((toplevel.ROOT / "spice" / "quantizer.sp").read_text(), "quantizer")
+    latch_ports = ports["latch"]
+    slaves = [l for l in level.instances_of("latch")
+              if l.nets[latch_ports.index("d")] == "rz" and l.nets[latch_ports.index("clk")] == "clk"]
+    comparators = level.instances_of("comparator")
+    if len(slaves) != 1 or len(comparators) != 1:
+        raise BenchError("the quantizer must hold one slave latch on clk and one comparator")
+    comparator = f"{quant.name}.{comparators[0].name}".lower()
+
+    extra = []
+    old_p = netlist.cut(quant.name, "inp", "qinp", ports)
+    old_n = netlist.cut(quant.name, "inn", "qinn", ports)
+
+    rz, rzb = net(quant, "rz"), net(quant, "rzb")
+    hz, hzb = net(quant, "hz"), net(quant, "hzb")
+    dacs = []
+    for d in netlist.instances_of("dac"):
+        data, datab, enable = net(d, "d"), net(d, "db"), net(d, "en")
+        if (data, datab, enable) == (rz, rzb, clk):
+            kind = "rz"
+        elif (data, datab, enable) == (hz, hzb, clkb):
+            kind = "hrz"
+        else:
+            raise BenchError(f"{d.name} takes neither the master on clk nor the slave on clkb")
+        tag = d.name[1:].lower()
+        extra.append(netlist.ammeter(d.name, "outp", ports, f"{tag}_p"))
+        extra.append(netlist.ammeter(d.name, "outn", ports, f"{tag}_n"))
+        dacs.append(Dac(d.name.lower(), kind, data, datab, enable, (f"v{tag}_p", f"v{tag}_n")))
+    if {d.kind for d in dacs} != {"rz", "hrz"}:
+        raise BenchError("the top level lacks an rz or an hrz dac")
+
+    supplies = []
+    for instance in [clock, quant, *netlist.instances_of("dac")]:
+        tag = f"supply_{instance.name[1:].lower()}"
+        extra.append(netlist.ammeter(instance.name, "vdd", ports, tag))
+        supplies.append(f"v{tag}")
+
+    return Fixture(netlist.lines() + extra, netlist.pins, clk, clkb, clkc, ("qinp", "qinn"),
+                   (old_p, old_n), dacs, supplies, [f"{d.name}.rail" for d in dacs],
+                   (f"{comparator}.ap", f"{comparator}.an"))
+
+
+def nodeset_lines(corner: Corner) -> dict:
+    """The resonator fixtures' operating points, by node name at the deck's top."""
+    values = {}
+    prefix = ".nodeset v(xdut."
+    for line in loop_nodesets(corner).splitlines():
+        if not line.startswith(prefix):
+            raise BenchError(f"unexpected nodeset line: {line}")
+        name, value = line[len(prefix):].split(")=")
+        values[name] = float(value)
+    return values
+
+
+def clock_edges(cycles: int) -> np.ndarray:
+    """50% points of the clock pin's rising edges."""
+    return CLOCK_START + EDGE / 2 + PERIOD * np.arange(cycles)
+
+
+def ramp_points(crossings: np.ndarray, stop: float, breaks: list) -> list:
+    """The differential input as (time, volts): a ramp through zero at each crossing.
+
+    Points on the flat parts and along the ramps at the break times leave the
+    waveform unchanged and make ngspice land on them, which bounds the step
+    while the comparator regenerates.
+    """
+    half = RAMP_SECONDS / 2
+    level = RAMP_VOLTS / 2
+    corners = [(0.0, -level)]
+    direction = 1
+    for crossing in crossings:
+        start, end = crossing - half, crossing + half
+        if start <= corners[-1][0]:
+            raise BenchError("input ramps overlap")
+        corners += [(start, -direction * level), (end, direction * level)]
+        direction = -direction
+    corners.append((stop, corners[-1][1]))
+    times = np.array([t for t, _ in corners])
+    volts = np.array([v for _, v in corners])
+    extra = np.array([t for t in breaks if 0 < t < stop and np.min(np.abs(times - t)) > 1e-12])
+    every = np.sort(np.concatenate([times, extra]))
+    return list(zip(every, np.interp(every, times, volts)))
+
+
+def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: float,
+         name: str) -> str:
+    vdd = corner.vdd
+    codes = toplevel.code_pins(fixture.pins)
+    code_sources = []
+    for which in (1, 2):
+        for kind, code in (("q", Q_CODE), ("f", F_CODE)):
+            pins = codes[which][kind]
+            code_sources += [f"v{p} {p} 0 dc {vdd * b}" for p, b in zip(pins, bits_of(code, len(pins)))]
+    common = 0.5 * (nodesets[fixture.nodes[0]] + nodesets[fixture.nodes[1]])
+    positive = " ".join(f"{t:.6g} {common + v / 2:.6g}" for t, v in points)
+    negative = " ".join(f"{t:.6g} {common - v / 2:.6g}" for t, v in points)
+    inp, inn = fixture.inputs
+    half = SOURCE_OHMS / 2
+    saved = [f"v({n})" for n in ("clk", fixture.clk, fixture.clkb, fixture.clkc, inp, inn,
+                                  "drivep", "driven")]
+    saved += [f"v({n})" for n in sorted({d.data for d in fixture.dacs} | {d.datab for d in fixture.dacs})]
+    saved += [f"v({n})" for n in (*fixture.regeneration, *fixture.rails)]
+    saved += [f"i({m})" for d in fixture.dacs for m in d.meters]
+    saved += [f"i({s})" for s in fixture.supplies]
+    lines = [
+        f"* eld fixture at {corner.name}",
+        ngspice.includes(corner, ("resonator", "quantizer")),
+        kit_cell(FLOP),
+        f"vdd vdd 0 dc {vdd}",
+        f"vclk clks 0 pulse(0 {vdd} {CLOCK_START:.4g} {EDGE:.4g} {EDGE:.4g} "
+        f"{PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})",
+        "rclk clks clk 50",
+        f"vinp sp 0 dc {INPUT_CM}",
+        f"vinn sn 0 dc {INPUT_CM}",
+        f"rsp sp inp {half}",
+        f"rsn sn inn {half}",
+        *code_sources,
+        *fixture.lines,
+        f"xflop clk out 0 0 vdd vdd flopq {FLOP}",
+        "cout out 0 20f",
+        "coutb outb 0 20f",
+        "* comparator inputs through kit resistors onto node-sized capacitors",
+        f"vdrivep drivep 0 pwl({positive})",
+        f"vdriven driven 0 pwl({negative})",
+        f"xsourcep drivep {inp} 0 sky130_fd_pr__res_high_po w=5.73 l=1",
+        f"xsourcen driven {inn} 0 sky130_fd_pr__res_high_po w=5.73 l=1",
+        f"xnodep {inp} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
+        f"xnoden {inn} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
+        *(f".nodeset v({n})={v:.6g}" for n, v in nodesets.items()),
+        "* gear, because trapezoidal steps invert the comparator's regeneration; trtol=1 holds",
+        "* the dac switching within 8 ps of a run at 5 ps steps, where the default is 27 ps off",
+        ".option method=gear trtol=1",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saved),
+        f"tran 10p {stop:.6g} 0 {MAX_STEP:.4g}",
+        f"wrdata {name}.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Record:
+    """The saved vectors of one run, each on its own time points."""
+
+    def __init__(self, path, names):
+        table = ngspice.read_table(path, 2 * len(names))
+        self.time = table[:, 0]
+        self.values = {n: table[:, 2 * k + 1] for k, n in enumerate(names)}
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+    def at(self, name, time):
+        return np.interp(time, self.time, self.values[name])
+
+    def mean(self, name, start, stop):
+        grid = np.linspace(start, stop, 401)
+        return float(np.mean(np.interp(grid, self.time, self.values[name])))
+
+    def crossing(self, wave, level, rising, start, stop):
+        """First crossing of a level inside [start, stop], linearly interpolated."""
+        window = (self.time >= start) & (self.time <= stop)
+        t, y = self.time[window], np.asarray(wave)[window] - level
+        if rising:
+            hits = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+        else:
+            hits = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+        if hits.size == 0:
+            raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} "
+                             f"between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        k = hits[0]
+        return float(t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
+
+
+def run(corner: Corner, fixture: Fixture, nodesets: dict, crossings: np.ndarray, stop: float,
+        breaks: list, name: str) -> Record:
+    text = deck(corner, fixture, nodesets, ramp_points(crossings, stop, breaks), stop, name)
+    workdir = corner.workdir / "eld"
+    log = ngspice.run(text, workdir, name)
+    if "transient op started" in log.lower():
+        raise BenchError("the operating point failed and ngspice fell back to a transient one")
+    names = text.split("\nsave ")[1].split("\n")[0].split()
+    return Record(workdir / f"{name}.txt", names)
+
+
+def differential(record: Record, positive: str, negative: str) -> np.ndarray:
+    return record[f"v({positive})"] - record[f"v({negative})"]
+
+
+def rising_ramp(cycle: int) -> bool:
+    return cycle % 2 == 0
+
+
+def ramp_lag(record: Record, crossings: np.ndarray, cycles) -> dict:
+    """Delay of the input at the comparator behind its source, for rising and falling ramps."""
+    source = differential(record, "drivep", "driven")
+    node = differential(record, "qinp", "qinn")
+    lags = {True: [], False: []}
+    for k in cycles:
+        rising = rising_ramp(k)
+        start, stop = crossings[k] - RAMP_SECONDS / 2, crossings[k] + RAMP_SECONDS
+        at_source = record.crossing(source, 0.0, rising, start, stop)
+        lags[rising].append(record.crossing(node, 0.0, rising, at_source - 0.1e-9, stop) - at_source)
+    if not lags[True] or not lags[False]:
+        raise BenchError("no quiet ramp of each direction")
+    return {rising: float(np.mean(v)) for rising, v in lags.items()}
+
+
+def strobes(record: Record, fixture: Fixture, edges: np.ndarray, half: float) -> np.ndarray:
+    """50% points of the comparator clock's rising edges, one a cycle."""
+    wave = record[f"v({fixture.clkc})"]
+    return np.array([record.crossing(wave, half, True, e - 0.5e-9, e + 2e-9) for e in edges])
+
+
+def master(fixture: Fixture) -> Dac:
+    return next(d for d in fixture.dacs if d.kind == "rz")
+
+
+def resolution(record: Record, fixture: Fixture, start: float, stop: float, half: float) -> float:
+    """First time after start at which the regeneration nodes are half a supply apart."""
+    window = (record.time >= start) & (record.time <= stop)
+    apart = np.abs(differential(record, *fixture.regeneration)[window]) >= half
+    if not np.any(apart):
+        return np.inf
+    return float(record.time[window][np.argmax(apart)])
+
+
+def aperture(record: Record, fixture: Fixture, crossings: np.ndarray, lag: dict,
+             strobe: np.ndarray, edges: np.ndarray, half: float) -> tuple:
+    """Effective sampling instant after the comparator clock's 50% point.
+
+    In each sweep cycle the ramp at the comparator crosses zero at a known
+    offset from the comparator clock. A crossing before the effective instant
+    is decided in the ramp's new direction, one after it in the old
+    direction. The instant is the middle of the flip, averaged over rising
+    and falling ramps so that an offset cancels.
+    """
+    rz = master(fixture)
+    clkc = record[f"v({fixture.clkc})"]
+    brackets = {}
+    slowest = 0.0
+    for rising in (True, False):
+        offsets, early = [], []
+        for k in range(SWEEP_FIRST, SWEEP_FIRST + SWEEP_CYCLES):
+            if rising_ramp(k) != rising:
+                continue
+            reset = record.crossing(clkc, half, False, strobe[k], strobe[k] + PERIOD)
+            resolved = resolution(record, fixture, strobe[k], reset, half)
+            if not resolved < reset:
+                raise BenchError(f"the comparator did not resolve before its reset in cycle {k}")
+            slowest = max(slowest, resolved - strobe[k])
+            held = record.at(f"v({rz.data})", edges[k + 1] + PERIOD / 4) - \
+                record.at(f"v({rz.datab})", edges[k + 1] + PERIOD / 4)
+            offsets.append(crossings[k] + lag[rising] - strobe[k])
+            early.append((held > 0) == rising)
+        order = np.argsort(offsets)
+        offsets, early = np.array(offsets)[order], np.array(early)[order]
+        pattern = " ".join(f"{o * 1e12:.0f}{'+' if e else '-'}" for o, e in zip(offsets, early))
+        flips = np.nonzero(early[:-1] != early[1:])[0]
+        if flips.size != 1 or not early[0] or early[-1]:
+            raise BenchError(f"the {'rising' if rising else 'falling'} sweep does not flip once "
+                             f"inside its span (offset ps, early +): {pattern}")
+        brackets[rising] = (offsets[flips[0]], offsets[flips[0] + 1])
+    instant = float(np.mean([0.5 * (a + b) for a, b in brackets.values()]))
+    return instant, brackets, slowest
+
+
+def rail_settling(record: Record, rail: str, stop: float) -> tuple:
+    """Rail over the last measured periods, and the settled value and time constant of a fit.
+
+    Period means from the third period on are fitted with one exponential,
+    its time constant taken from a grid and the rest by least squares.
+    """
+    ends = np.arange(CLOCK_START + 3 * PERIOD, stop + PERIOD / 2, PERIOD)
+    means = np.array([record.mean(rail, end - PERIOD, end) for end in ends])
+    centres = ends - PERIOD / 2
+    best = None
+    for constant in np.geomspace(*RAIL_CONSTANTS, 400):
+        basis = np.vstack([np.ones_like(centres), np.exp(-(centres - centres[0]) / constant)]).T
+        fit, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        error = float(np.sum((basis @ fit - means) ** 2))
+        if best is None or error < best[0]:
+            best = (error, constant, fit[0])
+    now = float(np.mean(means[-MEASURED_CYCLES:]))
+    return now, float(best[2]), float(best[1])
+
+
+def main() -> int:
+    corner = Corner.from_environment()
+    vdd = corner.vdd
+    half = vdd / 2
+    fixture = build_fixture(corner)
+    nodesets = nodeset_lines(corner)
+    for node in fixture.nodes:
+        if node not in nodesets:
+            raise BenchError(f"no operating point for {node}")
+    print("figures from the schematic netlists, the top level with the comparator inputs cut")
+
+    # comparator clock and input lag, to centre the sweep
+    edges = clock_edges(PRE_CYCLES + 1)
+    crossings = edges[:-1] + PERIOD / 2
+    pre = run(corner, fixture, nodesets, crossings, edges[-1], [], "timing")
+    strobe_delay = float(np.mean(strobes(pre, fixture, edges[1:PRE_CYCLES], half) - edges[1:PRE_CYCLES]))
+    lag = ramp_lag(pre, crossings, range(PRE_CYCLES))
+
+    # sweep, settling and the measured decisions in one run
+    cycles = MEASURED_FIRST + MEASURED_CYCLES + 2
+    edges = clock_edges(cycles + 1)
+    if edges[MEASURED_FIRST] < SETTLE_SECONDS:
+        raise BenchError("the measured decisions start before the driver rails settle")
+    crossings = edges[:-1] + PERIOD / 2
+    breaks = []
+    planned = np.linspace(*SWEEP_SPAN, SWEEP_CYCLES)
+    for j, k in enumerate(range(SWEEP_FIRST, SWEEP_FIRST + SWEEP_CYCLES)):
+        strobe = edges[k] + strobe_delay
+        crossings[k] = strobe + planned[j] - lag[rising_ramp(k)]
+        breaks += list(np.arange(strobe + BREAK_WINDOW[0], strobe + BREAK_WINDOW[1], BREAK_SPACING))
+    stop = edges[-1]
+    record = run(corner, fixture, nodesets, crossings, stop, breaks, "main")
+
+    strobe = strobes(record, fixture, edges[:-1], half)
+    quiet = range(SWEEP_FIRST + SWEEP_CYCLES, cycles)
+    lag = ramp_lag(record, crossings, quiet)
+    instant, brackets, slowest = aperture(record, fixture, crossings, lag, strobe, edges, half)
+
+    # decisions from the input at each effective sampling instant
+    node = differential(record, *fixture.inputs)
+    measured = range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES)
+    signs = {}
+    for k in range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES + 1):
+        level = float(np.interp(strobe[k] + instant, record.time, node))
+        if abs(level) < DECISION_VOLTS:
+            raise BenchError(f"input {level * 1e3:.2f} mV at the sampling instant of cycle {k}")
+        signs[k] = 1 if level > 0 else -1
+    if any(signs[k] == signs[k + 1] for k in measured):
+        raise BenchError("the measured decisions do not alternate")
+
+    clock = record[f"v({fixture.clk})"]
+    delays = {"rz": [], "hrz": []}
+    loop = []
+    races = []
+    for k in measured:
+        rise = record.crossing(clock, half, True, edges[k + 1] - 0.3e-9, edges[k + 1] + 1.5e-9)
+        fall = record.crossing(clock, half, False, rise + 2e-9, rise + PERIOD - 2e-9)
+        sampled = strobe[k] + instant
+        for d in fixture.dacs:
+            current = record[f"i({d.meters[0]})"] - record[f"i({d.meters[1]})"]
+            opening = rise if d.kind == "rz" else fall
+            split = record.mean(f"i({d.meters[0]})", *(opening + np.array(SPLIT_WINDOW))) - \
+                record.mean(f"i({d.meters[1]})", *(opening + np.array(SPLIT_WINDOW)))
+            on = record.mean(f"i({d.meters[0]})", *(opening + np.array(ON_WINDOW))) - \
+                record.mean(f"i({d.meters[1]})", *(opening + np.array(ON_WINDOW)))
+            if np.sign(on - split) != signs[k]:
+                raise BenchError(f"{d.name} does not carry the decision sampled one period earlier "
+                                 f"(cycle {k}, {(on - split) * 1e6:.2f} uA against decision {signs[k]:+d})")
+            step = (current - split) / (on - split)
+            switched = record.crossing(step, 0.5, True, *(opening + np.array(SWITCH_WINDOW)))
+            delays[d.kind].append(switched - opening)
+            loop.append(switched - sampled - (0 if d.kind == "rz" else PERIOD / 2))
+
+            # the window closes on the edge that opens the latch feeding it
+            enable = record[f"v({d.enable})"]
+            guess = fall if d.kind == "rz" else edges[k + 2]
+            closing = record.crossing(enable, half, False, guess - 0.5e-9, guess + 1.5e-9)
+            for net, sign in ((d.data, signs[k + 1]), (d.datab, -signs[k + 1])):
+                changed = record.crossing(record[f"v({net})"], half, sign > 0, closing - 1e-9, closing + 3e-9)
+                races.append(changed - closing)
+
+    # supply of the clock, the quantizer and the dac drivers, over whole periods
+    start, end = edges[MEASURED_FIRST], edges[MEASURED_FIRST + MEASURED_CYCLES]
+    power = vdd * sum(record.mean(f"i({s})", start, end) for s in fixture.supplies)
+    rails = [rail_settling(record, f"v({r})", end) for r in fixture.rails]
+    rail_error = max(abs(now - settled) for now, settled, _ in rails)
+    if rail_error > RAIL_SETTLED_VOLTS:
+        raise BenchError(f"a driver rail is {rail_error * 1e3:.2f} mV from its settled value")
+
+    loop = np.array(loop)
+    worst = loop[np.argmax(np.abs(loop - PERIOD))]
+    rising_flip, falling_flip = brackets[True], brackets[False]
+    print(f"comparator clock 50% {strobe_delay * 1e12:.1f} ps after the clock pin's")
+    print(f"input lag behind its source {lag[True] * 1e12:.1f} ps rising, {lag[False] * 1e12:.1f} ps falling")
+    print(f"aperture flip between {rising_flip[0] * 1e12:.1f} and {rising_flip[1] * 1e12:.1f} ps rising, "
+          f"{falling_flip[0] * 1e12:.1f} and {falling_flip[1] * 1e12:.1f} ps falling")
+    print(f"slowest sweep decision resolved {slowest * 1e12:.0f} ps after the comparator clock")
+    for d, (now, settled, constant) in zip(fixture.dacs, rails):
+        print(f"{d.name} driver rail {now:.4f} V, settling to {settled:.4f} V "
+              f"with {constant * 1e9:.0f} ns")
+    print(f"aperture_ps = {instant * 1e12:.2f}")
+    print(f"eld_ns = {max(delays['rz'] + delays['hrz']) * 1e9:.4f}")
+    print(f"eld_rz_ns = {max(delays['rz']) * 1e9:.4f}")
+    print(f"eld_hrz_ns = {max(delays['hrz']) * 1e9:.4f}")
+    print(f"loop_delay_ns = {worst * 1e9:.4f}")
+    print(f"loop_delay_error_ns = {abs(worst - PERIOD) * 1e9:.4f}")
+    print(f"margin_ns = {min(races) * 1e9:.4f}")
+    print(f"rail_error_mv = {rail_error * 1e3:.3f}")
+    print(f"power_uw = {power * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ngspice.SimulationError, toplevel.NetlistError) as error:
+        print(f"eld bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
