@@ -24,7 +24,7 @@ RAMP_SECONDS = 3e-9
 # aperture sweep: ramp crossings stepped across the comparator clock edge
 SWEEP_FIRST = 2
 SWEEP_CYCLES = 28
-SWEEP_SPAN = (-60e-12, 200e-12)
+SWEEP_SPAN = (-20e-12, 200e-12)
 BREAK_SPACING = 40e-12
 BREAK_WINDOW = (-0.1e-9, 0.6e-9)
 
@@ -246,9 +246,11 @@ class Record:
     def at(self, name, time):
         return np.interp(time, self.time, self.values[name])
 
-    def mean(self, name, start, stop):
+    def mean(self, wave, start, stop):
+        """Mean of a saved vector (by name) or of a derived one over [start, stop]."""
+        values = self.values[wave] if isinstance(wave, str) else wave
         grid = np.linspace(start, stop, 401)
-        return float(np.mean(np.interp(grid, self.time, self.values[name])))
+        return float(np.mean(np.interp(grid, self.time, values)))
 
     def crossing(self, wave, level, rising, start, stop):
         """First crossing of a level inside [start, stop], linearly interpolated."""
@@ -439,10 +441,8 @@ def main() -> int:
         for d in fixture.dacs:
             current = record[f"i({d.meters[0]})"] - record[f"i({d.meters[1]})"]
             opening = rise if d.kind == "rz" else fall
-            split = record.mean(f"i({d.meters[0]})", *(opening + np.array(SPLIT_WINDOW))) - \
-                record.mean(f"i({d.meters[1]})", *(opening + np.array(SPLIT_WINDOW)))
-            on = record.mean(f"i({d.meters[0]})", *(opening + np.array(ON_WINDOW))) - \
-                record.mean(f"i({d.meters[1]})", *(opening + np.array(ON_WINDOW)))
+            split = record.mean(current, *(opening + np.array(SPLIT_WINDOW)))
+            on = record.mean(current, *(opening + np.array(ON_WINDOW)))
             if np.sign(on - split) != signs[k]:
                 raise BenchError(f"{d.name} does not carry the decision sampled one period earlier "
                                  f"(cycle {k}, {(on - split) * 1e6:.2f} uA against decision {signs[k]:+d})")
@@ -479,9 +479,9 @@ def main() -> int:
         print(f"{d.name} driver rail {now:.4f} V, settling to {settled:.4f} V "
               f"with {constant * 1e9:.0f} ns")
     print(f"aperture_ps = {instant * 1e12:.2f}")
-    print(f"eld_ns = {max(delays['rz'] + delays['hrz']) * 1e9:.4f}")
-    print(f"eld_rz_ns = {max(delays['rz']) * 1e9:.4f}")
-    print(f"eld_hrz_ns = {max(delays['hrz']) * 1e9:.4f}")
+    print(f"eld_ns = {max(np.abs(delays['rz'] + delays['hrz'])) * 1e9:.4f}")
+    print(f"eld_rz_ns = {max(np.abs(delays['rz'])) * 1e9:.4f}")
+    print(f"eld_hrz_ns = {max(np.abs(delays['hrz'])) * 1e9:.4f}")
     print(f"loop_delay_ns = {worst * 1e9:.4f}")
     print(f"loop_delay_error_ns = {abs(worst - PERIOD) * 1e9:.4f}")
     print(f"margin_ns = {min(races) * 1e9:.4f}")
