@@ -116,6 +116,32 @@ Comparator clock early
    dummy gate load on the replica driver brings the loop delay within 15 ps of
    10 ns at every corner.
 
+Loop delay read on a lighter clock
+   The first eld deck built its own surroundings. It left out the 30 fF wires
+   on ck and ckb, read the DACs 56 ns after the start with the driver rails
+   near 1.77 V instead of their settled 1.736 V, and timed the loop delay from
+   the comparator clock's 50% point. It gave an excess loop delay of 0.135,
+   0.203 and 0.097 ns and a loop delay of 10.008, 10.026 and 9.986 ns at tt,
+   ss_cold and ff_hot (worse of -40 and 85 C). The eld bench now loads the
+   top-level netlist with only the comparator inputs cut, measures after
+   310 ns, and times the loop delay from the comparator's effective sampling
+   instant. An aperture sweep puts that instant 59 to 67 ps after the
+   comparator clock's 50% point at tt, 108 to 131 ps at ss_cold and
+   34 to 35 ps at ff_hot. On the unchanged circuit the excess loop delay
+   is 0.152, 0.238 and 0.148 ns, and the loop delay is 9.951, 9.905 and
+   10.051 ns (eld bench, schematic, worse of -40 and 85 C). The replica path
+   in clkgen copies the latch-to-DAC delay but not the aperture, so the loop
+   delay is 49 and 95 ps short at tt and ss_cold and 51 ps long at ff_hot.
+
+DAC switching late at coarse steps
+   With a 0.2 ns step limit and ngspice's default truncation tolerance, the
+   HRZ DAC current crossed 50% 16 to 27 ps later than in a run at 5 ps
+   steps, and the clock edges came 2 to 6 ps early (eld fixture, tt at
+   85 C, first 80 ns). A 20 ps step limit kept a 7 ps error at 2.5 times the
+   time points. The eld bench runs with trtol=1, which holds both within 8 ps
+   for 40% more time points, and lands on input points every 40 ps while the
+   comparator regenerates in the sweep cycles.
+
 Modulator
 ---------
 

@@ -13,6 +13,7 @@ from .resonator_bench import SOURCE_OHMS, loop_nodesets
 PERIOD = 10e-9
 CLOCK_START = 1e-9
 EDGE = 0.2e-9
+# the loop is open, so both resonators sit at a middle f code and the most damped q code
 F_CODE = 32
 Q_CODE = 0
 MAX_STEP = 0.2e-9
