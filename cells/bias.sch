@@ -214,7 +214,7 @@ C {lab_pin.sym} 680 600 0 0 {name=l42 lab=pgate}
 C {lab_pin.sym} 720 630 0 1 {name=l43 lab=charged}
 C {lab_pin.sym} 720 570 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 720 600 0 1 {name=l45 lab=vdd}
-T {about 0.7 uA into C2, holds the switches on for about 2 us} 770 570 0 0 0.2 0.2 {}
+T {about 0.7 uA into C2, holds the precharge switches on for 2 to 3.5 us} 770 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=M11
 W=1
 L=20
@@ -351,7 +351,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C3 model=cap_mim_m3_1 W=31 
 C {lab_pin.sym} 1800 170 0 1 {name=l81 lab=ref}
 C {lab_pin.sym} 1800 230 0 1 {name=l82 lab=vss}
 T {reference filter, 2 pF} 1850 170 0 0 0.2 0.2 {}
-T {the 66 kHz filter alone needs 3.5 us to reach 90%, so M14 and M15 bypass Rfilter until C2 has charged} 1360 1400 0 0 0.2 0.2 {}
+T {the 66 kHz filter alone needs 3.5 us to reach 90%, so M14 and M15 bypass Rfilter until C2 has charged, and M24 to M27 bypass the other filters} 1360 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=M14
 W=4
 L=0.5
@@ -651,3 +651,81 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=Cnf model=cap_mim_m3_1 W=44
 C {lab_pin.sym} 3600 770 0 1 {name=l162 lab=nbias}
 C {lab_pin.sym} 3600 830 0 1 {name=l163 lab=vss}
 T {nbias decoupling, 4 pF} 3650 770 0 0 0.2 0.2 {}
+T {consumer precharge} 4260 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 0 0 0 {name=M24
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 0 0 0 {name=l164 lab=charging}
+C {lab_pin.sym} 4320 -30 0 1 {name=l165 lab=dbias}
+C {lab_pin.sym} 4320 30 0 1 {name=l166 lab=dref}
+C {lab_pin.sym} 4320 0 0 1 {name=l167 lab=vss}
+T {bypasses Rdf while charging, so the dac tails' gates charge from the dref diode} 4370 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 200 0 0 {name=M25
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 200 0 0 {name=l168 lab=charging}
+C {lab_pin.sym} 4320 170 0 1 {name=l169 lab=nbias}
+C {lab_pin.sym} 4320 230 0 1 {name=l170 lab=nref}
+C {lab_pin.sym} 4320 200 0 1 {name=l171 lab=vss}
+T {bypasses Rnf while charging, so the 205 unit gates charge from the nref diode} 4370 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 400 0 0 {name=M26
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 400 0 0 {name=l172 lab=charging}
+C {lab_pin.sym} 4320 370 0 1 {name=l173 lab=vcm}
+C {lab_pin.sym} 4320 430 0 1 {name=l174 lab=div3}
+C {lab_pin.sym} 4320 400 0 1 {name=l175 lab=vss}
+T {bypasses R7 while charging, so the ota common modes start near vcm} 4370 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 600 0 0 {name=M27
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 600 0 0 {name=l176 lab=charged}
+C {lab_pin.sym} 4320 570 0 1 {name=l177 lab=div3}
+C {lab_pin.sym} 4320 630 0 1 {name=l178 lab=vcm}
+C {lab_pin.sym} 4320 600 0 1 {name=l179 lab=vdd}
+T {with M26, passes vcm near vdd/2 at ss_cold} 4370 570 0 0 0.2 0.2 {}
+T {the switches are off in operation with their gates at vss or near vdd, so the filters keep their supply rejection} 4260 800 0 0 0.2 0.2 {}
