@@ -45,6 +45,25 @@ Supply ripple on dbias
    the loop's phase margin to -26 degrees. They were removed and dbias got a
    4 pF decoupling capacitor.
 
+Slow start of the consumers under the modulator's loads
+   With every consumer taken from the top level (205 unit gates on nbias and
+   41 DAC units on dbias), the startup bench gave 4.88 us at ss_cold on the
+   10 ns ramp, 4.19 us at tt and 3.48 us at ff_hot. At ss_cold dbias took
+   4.88 us and the nbias consumers 4.42 us. The 100 kohm filters on dbias
+   and nbias charge the consumers' gates as well as their own 4 pF, and vcm
+   rose with a time constant near 1 us through R7 into the OTAs' own vcm
+   filters, so the OTA common modes sat near the rails (node A at 1.53 V,
+   node B near 0 V) for 2.5 us. Bypassing only the dbias and nbias filters
+   (M24, M25) while the precharge timer runs gave 3.92 us, because the nbias
+   consumers then waited for the common modes. M26 and M27 now bypass R7 as
+   well, and the bench gives 2.56 us at ss_cold (the OTA common modes),
+   1.57 us at tt and 1.19 us at ff_hot on the fast ramp, and at most 1.63 us
+   on the 20 us ramp. In operation the switches' gates sit at vss or near
+   vdd. In the worst supply-rejection sample at ss_cold (42.26 dB) the
+   switches left in place with every pin on vss give the same figure, so the
+   change from 43.5 to 42.3 dB in the worst of 20 comes from the mismatch
+   draws, which the added devices shift for every device after them.
+
 Resonator
 ---------
 
@@ -218,3 +237,23 @@ Supply rejection at ss_cold, third attempt
    not depend on the data. The worst of 20 samples is now 43.5 dB at
    ss_cold, 50.7 dB at tt and 50.9 dB at ff_hot, and the eld figures moved
    by at most 6 ps.
+
+Start-up figures that depended on the run
+   With the clock static, a latch can stay balanced after the ramp, and the
+   DAC switch drivers then conduct from their rail to ground. The DACs' ground
+   current differed by 7% between two runs, so the startup bench reads the
+   DAC current at the DAC outputs. With the modulator loop open, a resonator
+   at Q code 3 or 4 oscillated at ss_cold once steps were 2 ns (1 V of swing
+   on node A2), which moved the nbias consumers' current by 10%, while gear
+   at steps of 10 ns or more damped the oscillation. The bench holds the Q
+   codes at 0 and steps of 10 ns, and steps of 2 ns give the same figures
+   within 0.01 us at ss_cold.
+
+Stability operating point at ss_cold on the top level
+   The bias nodesets, which were taken at tt, did not guide the whole
+   modulator's operating point at ss_cold, and ngspice fell back to a
+   transient one. The stability bench accepts that only when it finishes
+   with the references running and every resonator node's common mode within
+   0.15 V of vcm, and it passes every node voltage to the .ac runs as
+   .nodeset lines. The least phase margins are 60.5 degrees at tt,
+   66.4 degrees at ss_cold and 56.2 degrees at ff_hot, all on node B.

@@ -12,7 +12,7 @@ from .toplevel import Netlist, code_pins, ports_of
 RAMPS = {"fast": 10e-9, "slow": 20e-6}
 SETTLE_SPAN = 15e-6
 TIME_STEP = 10e-9
-# 2 ns steps give the same settle times within 0.01 us; 50 ns steps moved them by 0.15 us
+# 2 ns steps give the same settle times within 0.01 us
 MAX_STEP = 10e-9
 INPUT_CM = 0.9
 F_CODE = 32
