@@ -21,8 +21,8 @@ LOAD_GATES = ("pc", "pb")
 OPEN = 1e3
 CLOSED = 1e-30
 
-# the bias cell's start-up defeats gmin and source stepping, and the transient fallback
-# freezes the loop-opening capacitors, so the operating point is guided to the running state
+# the bias cell's start-up defeats gmin and source stepping at tt, so the operating point
+# is guided to the running state
 BIAS_NODESETS = {
     "xbias.start": 1.78, "xbias.charged": 1.8, "xbias.charging": 0, "xbias.degen": 0.076,
     "xbias.ngate": 0.72, "xbias.pgate": 1.02, "xbias.mirror": 1.12, "xbias.tail": 0.59,
