@@ -24,6 +24,42 @@ FLOP = "sky130_fd_sc_hd__dfxtp_1"
 SAMPLING_DELAY = 1.45e-9
 DECISION_MARGIN = 5e-3
 MAX_WRONG = 0.03
+CLOCK_START = 1e-9
+EDGE = 0.2e-9
+# regeneration window after each rising clock edge; ngspice restarts at a tenth
+# of the gap after each breakpoint, so steps stay under 25 ps there
+GUARD_START = 0.3e-9
+GUARD_STOP = 1.5e-9
+GUARD_GAP = 60e-12
+MAX_STEP = 0.5e-9
+COMPARATOR = "xdut.xquant.xcomparator"
+
+
+def duty_cycle() -> float:
+    """Input clock duty from the corner's duty parameter, 0.5 where it has none."""
+    value = os.environ.get("SIGNOFF_DUTY") or os.environ.get("SIGNOFF_duty")
+    duty = float(value) if value else 0.5
+    if not 0.3 < duty < 0.7:
+        raise ngspice.SimulationError(f"clock duty {duty} is out of range")
+    return duty
+
+
+def step_guard(start: float = GUARD_START, stop: float = GUARD_STOP,
+               gap: float = GUARD_GAP) -> list:
+    """Pulse sources on their own nodes whose corners are breakpoints in every regeneration window.
+
+    Without them the gear integrator takes steps of a few hundred ps, which
+    freezes a StrongARM fed less than about 200 uV, and the decision falls
+    to the reset edge. Each source puts four corners `gap` apart into every
+    period.
+    """
+    lines = []
+    count = int(np.ceil((stop - start) / (4 * gap)))
+    for k in range(count):
+        delay = CLOCK_START + start + 4 * k * gap
+        lines += [f"vguard{k} guard{k} 0 pulse(0 1 {delay:.6g} {gap:.4g} {gap:.4g} {gap:.4g} {PERIOD:.4g})",
+                  f"rguard{k} guard{k} 0 1k"]
+    return lines
 
 
 def kit_cell(name: str) -> str:
@@ -68,8 +104,9 @@ def ota_range(corner: Corner) -> float:
     return figures.linear_range(vd, table[:, 3])
 
 
-def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES) -> str:
+def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0.5) -> str:
     vdd = corner.vdd
+    high = duty * PERIOD - EDGE
     half = SOURCE_OHMS / 2
     pins = []
     for which in (1, 2):
@@ -88,7 +125,7 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES) -> str:
         ngspice.includes(corner, ("resonator", "quantizer", "slate_bandpass")),
         kit_cell(FLOP),
         f"vdd vdd 0 dc {vdd}",
-        f"vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.4g} {PERIOD:.4g})",
+        f"vclk clks 0 pulse(0 {vdd} {CLOCK_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.4g} {PERIOD:.4g})",
         "rclk clks clk 50",
         f"vinp sp 0 dc {INPUT_CM} sin({INPUT_CM} {AMPLITUDE / 2} {TONE_HZ:.9g} 0 0 0)",
         f"vinn sn 0 dc {INPUT_CM} sin({INPUT_CM} {-AMPLITUDE / 2} {TONE_HZ:.9g} 0 0 0)",
@@ -100,24 +137,47 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES) -> str:
         "cout out 0 20f",
         loop_nodesets(corner),
         "coutb outb 0 20f",
+        *step_guard(),
         "* gear, because trapezoidal steps of about 60 ps invert the comparator's regeneration at ff_hot",
-        ".option method=gear",
+        ".option method=gear klu",
         ".control",
         "set num_threads=1",
         "save v(out) v(clk) i(vdd) v(xdut.a1p) v(xdut.a1n) v(xdut.b1p) v(xdut.b1n)"
-        " v(xdut.a2p) v(xdut.a2n) v(xdut.b2p) v(xdut.b2n)",
-        f"tran 0.2n {stop:.4g} 0 0.2n",
-        "linearize",
+        f" v(xdut.a2p) v(xdut.a2n) v(xdut.b2p) v(xdut.b2n) v(xdut.ckc) v({COMPARATOR}.ap) v({COMPARATOR}.an)",
+        f"tran 0.2n {stop:.4g} 0 {MAX_STEP:.4g}",
         "let a1 = v(xdut.a1p) - v(xdut.a1n)",
         "let b1 = v(xdut.b1p) - v(xdut.b1n)",
         "let a2 = v(xdut.a2p) - v(xdut.a2n)",
         "let b2 = v(xdut.b2p) - v(xdut.b2n)",
         "let isup = -i(vdd)",
-        "wrdata loop.txt v(out) a1 b1 a2 b2 isup",
+        f"let regeneration = v({COMPARATOR}.ap) - v({COMPARATOR}.an)",
+        "wrdata loop.txt v(out) a1 b1 a2 b2 isup v(xdut.ckc) regeneration",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def resolution_times(time: np.ndarray, clock: np.ndarray, regeneration: np.ndarray,
+                     vdd: float) -> np.ndarray:
+    """Time from each rising comparator clock edge to the regeneration nodes parting by vdd / 2.
+
+    A decision that has not parted by the falling edge counts as never
+    resolved (infinite).
+    """
+    high = clock > vdd / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if rises.size < 2:
+        raise ngspice.SimulationError("the comparator clock has no edges")
+    apart = np.abs(regeneration) > vdd / 2
+    times = []
+    for start in rises:
+        later = falls[falls > start]
+        stop = later[0] if later.size else time.size
+        hit = np.flatnonzero(apart[start:stop])
+        times.append(time[start + hit[0]] - time[start] if hit.size else np.inf)
+    return np.array(times)
 
 
 def analyse(table: np.ndarray, vdd: float) -> dict:
@@ -127,6 +187,12 @@ def analyse(table: np.ndarray, vdd: float) -> dict:
     out = table[:, 1]
     states = {name: table[:, 2 * (k + 1) + 1] for k, name in enumerate(STATES)}
     supply = table[:, 11]
+
+    # every decision must resolve within half a period
+    resolve = resolution_times(time, table[:, 13], table[:, 15], vdd)
+    late = int(np.sum(resolve > PERIOD / 2))
+    if late:
+        raise ngspice.SimulationError(f"{late} comparator decisions resolved after T/2")
 
     # the slave holds its decision while the clock is low
     sample_times = (np.arange(CYCLES) + 0.8) * PERIOD + 1e-9
@@ -149,7 +215,8 @@ def analyse(table: np.ndarray, vdd: float) -> dict:
     kept = time >= (CYCLES - KEPT) * PERIOD
     power = vdd * np.trapezoid(supply[kept], time[kept]) / (time[kept][-1] - time[kept][0])
     peaks = {name: float(np.max(np.abs(v))) for name, v in states.items()}
-    return {"bits": bits, "power_w": float(power), "peaks": peaks, "wrong": wrong}
+    return {"bits": bits, "power_w": float(power), "peaks": peaks, "wrong": wrong,
+            "slowest": float(np.max(resolve))}
 
 
 def main() -> int:
@@ -159,9 +226,10 @@ def main() -> int:
     write_codes(corner.workdir / "codes.txt", codes)
     span = ota_range(corner)
 
+    duty = duty_cycle()
     workdir = corner.workdir / "loop"
-    ngspice.run(loop_deck(corner, codes), workdir, "loop")
-    table = ngspice.read_table(workdir / "loop.txt", 12)
+    ngspice.run(loop_deck(corner, codes, duty=duty), workdir, "loop")
+    table = ngspice.read_table(workdir / "loop.txt", 16)
     result = analyse(table, corner.vdd)
     np.savetxt(workdir / "bits.txt", result["bits"], fmt="%d")
 
@@ -174,7 +242,9 @@ def main() -> int:
         print(f"state {name}: peak {peak * 1e3:.1f} mV, {100 * peak / span:.1f} % of the linear span")
     print(f"ota linear span {span * 1e3:.1f} mV peak differential")
     print(f"worst state {worst_state}")
+    print(f"clock duty {100 * duty:.1f} %")
     print(f"decisions against the sign of a2 beyond 5 mV: {result['wrong']} wrong")
+    print(f"slowest comparator decision {result['slowest'] * 1e12:.0f} ps after its clock edge")
     print(f"notch_db = {spectrum.notch_db(bits):.3f}")
     print(f"tone_dbfs = {tone:.3f}")
     print(f"fullscale_v = {AMPLITUDE / 10 ** (tone / 20):.4f}")

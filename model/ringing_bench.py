@@ -13,9 +13,10 @@ from .trim import TrimError, TrimResult, pick_f
 PERIOD = 10e-9
 CYCLES = 360
 # one RZ DAC steered this long moves its node A by about 10 mV
-KICK_SECONDS = {1: 1.0e-9, 2: 2.5e-9}
+KICK_SECONDS = {1: 2.0e-9, 2: 5.0e-9}
 KICK_START = 1e-9
 EDGE = 0.1e-9
+STEP = 0.25e-9
 EARLY = (20, 60)
 LATE = (CYCLES - 40, CYCLES)
 
@@ -49,11 +50,12 @@ def ringing_deck(corner: Corner, which: int, codes: dict) -> str:
     p, n = NODES[which]
     lines += [
         nodesets(corner),
-        ".option method=gear",
+        "* trapezoidal, because gear's numerical damping would shorten the ringing",
+        ".option method=trap klu",
         ".control",
         "set num_threads=1",
         f"save v({p}) v({n})",
-        f"tran 0.1n {CYCLES * PERIOD:.4g} 0 0.1n",
+        f"tran {STEP:.4g} {CYCLES * PERIOD:.4g} 0 {STEP:.4g}",
         "linearize",
         f"let a = v({p}) - v({n})",
         "wrdata ring.txt a",
