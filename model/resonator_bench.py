@@ -62,16 +62,18 @@ def ports(corner: Corner) -> dict:
 
 
 def fixture(corner: Corner, state: DacState = SPLIT, drive: str = "ac",
-            codes: dict | None = None, balance: dict | None = None) -> str:
+            codes: dict | None = None, balance: dict | None = None,
+            netlist: toplevel.Netlist | None = None) -> str:
     """The modulator's own netlist with the loop held open at the DAC inputs.
 
     Every DAC's data and enable come from the bench, and each DAC output
     passes an ammeter. The input is driven from a 200 ohm source at its
     common mode, clk is static, and balance (node to amperes) cancels the
-    differential DC current of steered DACs.
+    differential DC current of steered DACs. A bench that cuts more nets
+    passes its own copy of the top level as netlist.
     """
     vdd = corner.vdd
-    netlist = toplevel.Netlist.read()
+    netlist = netlist or toplevel.Netlist.read()
     known = ports(corner)
     sources = []
     for dac in netlist.instances_of("dac"):
