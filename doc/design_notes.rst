@@ -283,3 +283,59 @@ Stability operating point at ss_cold on the top level
    0.15 V of vcm, and it passes every node voltage to the .ac runs as
    .nodeset lines. The least phase margins are 60.5 degrees at tt,
    66.4 degrees at ss_cold and 56.2 degrees at ff_hot, all on node B.
+
+SNDR budget
+-----------
+
+The budget adds three error powers in the 1 MHz band (24.5 to 25.5 MHz)
+against the -6 dBFS tone (0.25 V peak, 0.177 V rms differential). The
+quantization term is the plan's 63 dB for the ideal loop, not a simulation.
+The thermal term is the noise bench's estimate from .noise, because
+ngspice's devices make no noise in transient. It is resonator 1's output
+noise on the open modulator at the trimmed codes, with every DAC split,
+referred to the differential source behind the 200 ohm source resistors
+and integrated over the band.
+
+The distortion term is an approximation. The tone's third harmonic falls at
+75 MHz, out of band, and a single tone makes no in-band third-order
+intermodulation, so the term is the input transconductor's HD3 at the tone
+amplitude counted as if it were in-band noise. Each HD3 comes from a DC
+transfer curve of the cell as placed in the top level, with its real bias
+and its outputs held at their common mode, and a sine of the given peak
+passed through the curve. The OTA and coupling transconductor figures are
+listed but not counted. Their inputs carry the loop states, which are
+mostly shaped quantization noise, so their in-band effect is noise folding
+that only the behavioural model with their curves can estimate.
+
+======== ============= ============ ========== ============ ============== ============= ======== ========
+corner   resonator 1   input noise  thermal    input gm     input gm       ota HD3       coupler  total
+         codes, Q      (nV/rtHz)    (dB)       HD3, 0.5 V   HD3, 0.25 V    0.25 V        HD3      (dB)
+======== ============= ============ ========== ============ ============== ============= ======== ========
+tt       24, 5, 133    325          54.7       82.0         81.1           43.5          91.7     54.1
+ss_cold  4, 4, 56      290          55.7       53.4         67.6           36.8          71.5     54.7
+ff_hot   54, 5, 100    339          54.3       60.0         78.1           48.3          75.8     53.8
+======== ============= ============ ========== ============ ============== ============= ======== ========
+
+HD3 figures are in dB below the fundamental, the coupler's at 0.2 V peak.
+The input transconductor's HD3 does not follow a cubic law at tt (82.0 dB
+at full scale and 81.1 dB at the tone), so its printed IIP3 is only an
+equivalent.
+
+The total leaves 3.8 dB of margin at ff_hot, 4.1 dB at tt and 4.7 dB at
+ss_cold, under the 6 dB aim at every corner. Thermal noise sets it. The
+input noise is three times the plan's 100 nV/rtHz, and the thermal term is
+54.3 to 55.7 dB against the plan's 65 dB. Resonator 1's two OTAs make 79%
+of the output noise power at 25 MHz at every corner. Their split tail
+current sources (XM3, XM4) give 46 to 48% of the total and their
+degeneration resistors 11%, because with split tails each tail's noise
+reaches the output as a differential current. The input transconductor
+gives 8%, resonator 1's DACs 7 to 9% and its qneg cell 5%.
+
+A 6 dB margin needs a thermal term of 57.0 to 57.4 dB, which is about
+240 to 250 nV/rtHz, or 2.3 to 2.7 dB less noise power. Removing the OTA
+tails' share alone gives about 2.8 dB. Tails that carry the same current
+with a lower transconductance (longer devices, or source degeneration within
+the 0.2 V of tail headroom at ss_cold), a shared tail that keeps tail noise
+in the common mode, or a larger input transconductance against the state
+swing would each move this term. The OTA's HD3 of 36.8 dB at ss_cold is the
+largest distortion figure and must be confirmed in the behavioural model.
