@@ -324,10 +324,10 @@ equivalent.
 The total leaves 3.8 dB of margin at ff_hot, 4.1 dB at tt and 4.7 dB at
 ss_cold, under the 6 dB aim at every corner. Thermal noise sets it. The
 input noise is three times the plan's 100 nV/rtHz, and the thermal term is
-54.3 to 55.7 dB against the plan's 65 dB. Resonator 1's two OTAs make 79%
-of the output noise power at 25 MHz at every corner. Their split tail
-current sources (XM3, XM4) give 46 to 48% of the total and their
-degeneration resistors 11%, because with split tails each tail's noise
+54.3 to 55.7 dB against the plan's 65 dB. Resonator 1's two OTAs make 78 to 80%
+of the output noise power at 25 MHz. Their split tail current sources
+(XM3, XM4) give 44 to 48% of the total and their degeneration resistors
+11 to 12%, because with split tails each tail's noise
 reaches the output as a differential current. The input transconductor
 gives 8%, resonator 1's DACs 7 to 9% and its qneg cell 5%.
 
