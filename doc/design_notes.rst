@@ -324,18 +324,19 @@ equivalent.
 The total leaves 3.8 dB of margin at ff_hot, 4.1 dB at tt and 4.7 dB at
 ss_cold, under the 6 dB aim at every corner. Thermal noise sets it. The
 input noise is three times the plan's 100 nV/rtHz, and the thermal term is
-54.3 to 55.7 dB against the plan's 65 dB. Resonator 1's two OTAs make 78 to 80%
-of the output noise power at 25 MHz. Their split tail current sources
-(XM3, XM4) give 44 to 48% of the total and their degeneration resistors
-11 to 12%, because with split tails each tail's noise
-reaches the output as a differential current. The input transconductor
-gives 8%, resonator 1's DACs 7 to 9% and its qneg cell 5%.
+54.3 to 55.7 dB against the plan's 65 dB. Resonator 1's two OTAs make 78 to
+80% of the output noise power at 25 MHz. Their split tail current sources
+(XM3, XM4) give 44 to 48% of the total and their degeneration resistors 11
+to 12%, because with split tails each tail's noise reaches the output as a
+differential current. The input transconductor gives 8%, resonator 1's DACs
+7 to 9% and its qneg cell 5%.
 
-A 6 dB margin needs a thermal term of 57.0 to 57.4 dB, which is about
-240 to 250 nV/rtHz, or 2.3 to 2.7 dB less noise power. Removing the OTA
-tails' share alone gives about 2.8 dB. Tails that carry the same current
-with a lower transconductance (longer devices, or source degeneration within
-the 0.2 V of tail headroom at ss_cold), a shared tail that keeps tail noise
-in the common mode, or a larger input transconductance against the state
-swing would each move this term. The OTA's HD3 of 36.8 dB at ss_cold is the
-largest distortion figure and must be confirmed in the behavioural model.
+A 6 dB margin needs a thermal term of 57.0 to 57.4 dB, which is about 240 to
+250 nV/rtHz, or 2.3 to 2.7 dB less noise power. Removing the OTA tails'
+share alone would give 2.5 to 2.8 dB, just enough at every corner. Tails
+that carry the same current with a lower transconductance (longer devices,
+or source degeneration within the 0.2 V of tail headroom at ss_cold), a
+shared tail that keeps tail noise in the common mode, or a larger input
+transconductance against the state swing would each move this term. The
+OTA's HD3 of 36.8 dB at ss_cold is the largest distortion figure and must be
+confirmed in the behavioural model.
