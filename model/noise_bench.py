@@ -21,7 +21,7 @@ TONE_RMS = TONE / np.sqrt(2)
 QUANTIZATION_SNR_DB = 63.0
 
 SWEEP_POINTS = 201
-# the default tolerances leave the currents a few 1e-4 off, which is -70 dB against a 60 dB hd3
+# at the default tolerances the input gm's 82 dB hd3 read 5 dB off
 TRANSFER_OPTIONS = ".options klu reltol=1e-6 abstol=1e-15 vntol=1e-10"
 HARMONIC_POINTS = 256
 # a ratio under 180 dB is rounding, not a measured curve
