@@ -6,7 +6,7 @@ CORNER ?= tt
 cell_names := $(basename $(notdir $(wildcard cells/*.sch)))
 netlists := $(addprefix build/cells/,$(addsuffix .spice,$(cell_names)))
 
-.PHONY: setup cells sim loop test signoff clean
+.PHONY: setup cells sim loop test signoff crossed clean
 
 setup:
 	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
@@ -35,3 +35,11 @@ signoff: cells
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossed corners, run by hand and recorded
+crossed_corners := ff_low_supply,ss_high_supply,ss_passives_low,ff_passives_high,sf,fs
+crossed_benches := trim eld startup stability dac
+
+crossed: cells
+	signoff sim corners/crossed.toml $(crossed_benches) --corner $(crossed_corners) --samples 0 -j 4 \
+	  --out build/signoff/crossed

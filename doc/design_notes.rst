@@ -227,6 +227,58 @@ Capacitor range short at the corners
    step is now about 1.25%, above the plan's 1.2% aim, for at most 0.63%
    of trim error.
 
+Resonator 1 trimmed without its coupling load
+   The resonator fixtures had been hand-made copies of the surroundings and
+   left out the coupling transconductor's input on node A1, four gm cells
+   with W=320 input pairs (1.24 pF per side at tt). The fixtures are now the
+   modulator's own netlist with the loop held open at the DAC inputs
+   (model/toplevel.py). The coupling transconductor is its own cell
+   (coupler), W=16 L=0.5 input devices with 8-unit tails, 245 uS against
+   the old 244 uS, and 22 fF per side. Node A2 carries a biased copy of the
+   coupler's input, and each node A carries unbiased copies of the other
+   node's transconductor outputs, so the two resonators now trim 0.6 to
+   0.9% apart (trim bench, schematic, untrimmed) instead of 1.3 to 2.5%.
+
+Capacitor array re-centred on the measured spread
+   With every load in place the untrimmed f0 at mid code was -26.6% at
+   ss_cold and +24.3% at ff_hot, and ff_hot needed code 62 of 63 in
+   resonator 2. Since f0 = G/C, 1/f0 is a straight line in the code, and a
+   fit of the nine coarse codes at each corner gave the fixed part and unit
+   that leave the same margin at both ends. The unit is now 5 x 5 um and
+   the fixed part 2 x 27.33 um square. Code 0 reaches 6.6% above 25 MHz at
+   ss_cold and code 63 6.2% below it at ff_hot, the largest step near the
+   ss_cold landing code is about 1.35%, and the trimmed codes are 5, 24
+   and 54 to 55 at ss_cold, tt and ff_hot (trim bench, schematic).
+
+Resonator pair oscillating through the coupler's gate-drain capacitance
+   On the whole netlist the ringing bench read 1.0 dB of decay in resonator
+   2 at tt, where its Q of 89 predicts 26 dB. The coupler's gate-drain
+   overlap (4.5 fF of reverse transcapacitance at tt) feeds node A2 back to
+   node A1, and with both resonators near Q 100 the loop through the pair
+   had a gain of about 6 at 25 MHz. Half-width lvt devices with drain and
+   source on the same output and the gate on the opposite input now cancel
+   the overlap. W=7.5 leaves 0.23, 0.53 and 0.48 fF at tt, ss_cold and
+   ff_hot (8 to 19 times less), and the decays are 14 to 37 dB at the
+   three corners (resonator_q bench, schematic).
+
+Ringing shortened by gear integration
+   The ringing runs used gear integration, whose numerical damping at
+   0.1 ns steps is small but grows fast with the step. They now use
+   trapezoidal integration at 0.25 ns steps and KLU, which gives the same
+   decay within 0.01 dB at tt in half the CPU time.
+
+Comparator frozen by coarse steps in the loop run
+   At 0.2 ns steps gear integration damps the StrongARM's growing mode, so
+   an input of 2 uV stayed balanced for the whole half period at ff_hot
+   (a comparator run on the quantizer with its clock path, schematic). The
+   loop deck now puts breakpoints 60 ps apart into every regeneration
+   window (0.4 to 1.0 ns after the clock edge, 1.6 ns for slow nmos), and
+   ngspice restarts at a tenth of the gap after each one. With that a
+   2 uV input resolves the right way at tt, ss_cold and ff_hot, in at most
+   1.05 ns at ss_cold. Gaps of 80 ps gave wrong decisions at ff_hot. The
+   loop bench also fails a run in which any decision has not resolved half
+   a period after its clock edge.
+
 Stability deck with a fallen-back operating point
    At tt the stability deck's operating point fell back to a transient one,
    which froze the 1 kF loop-opening capacitors at arbitrary voltages and

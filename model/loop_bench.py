@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures, ngspice, spectrum
+from . import figures, ngspice, spectrum, toplevel
 from .ngspice import Corner, bits_of
 from .resonator_bench import SOURCE_OHMS, loop_nodesets, trim_resonator, write_codes
 
@@ -28,10 +28,11 @@ CLOCK_START = 1e-9
 EDGE = 0.2e-9
 # regeneration window after each rising clock edge; ngspice restarts at a tenth
 # of the gap after each breakpoint, so steps stay under 25 ps there
-GUARD_START = 0.3e-9
-GUARD_STOP = 1.5e-9
+GUARD_START = 0.4e-9
+GUARD_STOP = {"fast": 1.0e-9, "slow": 1.6e-9}
 GUARD_GAP = 60e-12
 MAX_STEP = 0.5e-9
+SUPPLY_TONE_HZ = 25.1e6
 COMPARATOR = "xdut.xquant.xcomparator"
 
 
@@ -44,7 +45,56 @@ def duty_cycle() -> float:
     return duty
 
 
-def step_guard(start: float = GUARD_START, stop: float = GUARD_STOP,
+def pulse_gain(duty: float, rz_weight: float, hrz_weight: float) -> float:
+    """fs/4 content of one decision's DAC pulses, per period, with the RZ/HRZ boundary at duty x T.
+
+    The RZ pulse spans [T, (1 + duty) T] and the HRZ pulse [(1 + duty) T, 2T].
+    """
+    omega = np.pi / 2
+
+    def pulse(start, stop):
+        return (np.exp(-1j * omega * start) - np.exp(-1j * omega * stop)) / (1j * omega)
+
+    return float(abs(rz_weight * pulse(1.0, 1.0 + duty) + hrz_weight * pulse(1.0 + duty, 2.0)))
+
+
+def resonator1_weights() -> tuple:
+    """Signed unit counts of the RZ and HRZ DACs into node A1, from the top level.
+
+    A DAC whose outp is on a1p takes current from it on a one, a negative weight.
+    """
+    weights = {}
+    for dac in toplevel.Netlist.read().instances_of("dac"):
+        if set(dac.nets[5:7]) != {"a1p", "a1n"}:
+            continue
+        units = next((float(p.split("=")[1]) for p in dac.params if p.lower().startswith("m=")), 1.0)
+        sign = -1.0 if dac.nets[5] == "a1p" else 1.0
+        weights[dac.nets[4]] = weights.get(dac.nets[4], 0.0) + sign * units
+    if set(weights) != {"ck", "ckb"}:
+        raise toplevel.NetlistError("resonator 1 has no RZ and HRZ DAC pair on ck and ckb")
+    return weights["ck"], weights["ckb"]
+
+
+def expected_tone_dbfs(duty: float) -> float:
+    """The -6 dBFS tone's level when only the DAC pulses' fs/4 content moves with duty."""
+    rz, hrz = resonator1_weights()
+    return (20 * np.log10(AMPLITUDE / FULL_SCALE)
+            + 20 * np.log10(pulse_gain(0.5, rz, hrz) / pulse_gain(duty, rz, hrz)))
+
+
+def supply_tone() -> float:
+    """Amplitude of a supply tone at SUPPLY_TONE_HZ, from the supply_tone parameter, 0 where unset."""
+    value = os.environ.get("SIGNOFF_SUPPLY_TONE") or os.environ.get("SIGNOFF_supply_tone")
+    return float(value) if value else 0.0
+
+
+def guard_stop() -> float:
+    """End of the regeneration window; slow nmos regenerates a 2 uV input in about 1.05 ns."""
+    process = os.environ.get("SIGNOFF_PROCESS", "tt").lower()
+    return GUARD_STOP["slow" if process.startswith("s") else "fast"]
+
+
+def step_guard(start: float = GUARD_START, stop: float | None = None,
                gap: float = GUARD_GAP) -> list:
     """Pulse sources on their own nodes whose corners are breakpoints in every regeneration window.
 
@@ -53,6 +103,7 @@ def step_guard(start: float = GUARD_START, stop: float = GUARD_STOP,
     to the reset edge. Each source puts four corners `gap` apart into every
     period.
     """
+    stop = guard_stop() if stop is None else stop
     lines = []
     count = int(np.ceil((stop - start) / (4 * gap)))
     for k in range(count):
@@ -104,8 +155,10 @@ def ota_range(corner: Corner) -> float:
     return figures.linear_range(vd, table[:, 3])
 
 
-def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0.5) -> str:
+def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0.5,
+              ripple: float = 0.0) -> str:
     vdd = corner.vdd
+    supply = f"vdd vdd 0 dc {vdd}" + (f" sin({vdd} {ripple:.4g} {SUPPLY_TONE_HZ:.6g})" if ripple else "")
     high = duty * PERIOD - EDGE
     half = SOURCE_OHMS / 2
     pins = []
@@ -124,7 +177,7 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0
         f"* whole modulator at {corner.name}",
         ngspice.includes(corner, ("resonator", "quantizer", "slate_bandpass")),
         kit_cell(FLOP),
-        f"vdd vdd 0 dc {vdd}",
+        supply,
         f"vclk clks 0 pulse(0 {vdd} {CLOCK_START:.4g} {EDGE:.4g} {EDGE:.4g} {high:.4g} {PERIOD:.4g})",
         "rclk clks clk 50",
         f"vinp sp 0 dc {INPUT_CM} sin({INPUT_CM} {AMPLITUDE / 2} {TONE_HZ:.9g} 0 0 0)",
@@ -227,8 +280,9 @@ def main() -> int:
     span = ota_range(corner)
 
     duty = duty_cycle()
+    ripple = supply_tone()
     workdir = corner.workdir / "loop"
-    ngspice.run(loop_deck(corner, codes, duty=duty), workdir, "loop")
+    ngspice.run(loop_deck(corner, codes, duty=duty, ripple=ripple), workdir, "loop")
     table = ngspice.read_table(workdir / "loop.txt", 16)
     result = analyse(table, corner.vdd)
     np.savetxt(workdir / "bits.txt", result["bits"], fmt="%d")
@@ -243,11 +297,15 @@ def main() -> int:
     print(f"ota linear span {span * 1e3:.1f} mV peak differential")
     print(f"worst state {worst_state}")
     print(f"clock duty {100 * duty:.1f} %")
+    if ripple:
+        print(f"supply tone {ripple * 1e3:.1f} mV at {SUPPLY_TONE_HZ / 1e6:.1f} MHz")
     print(f"decisions against the sign of a2 beyond 5 mV: {result['wrong']} wrong")
     print(f"slowest comparator decision {result['slowest'] * 1e12:.0f} ps after its clock edge")
     print(f"notch_db = {spectrum.notch_db(bits):.3f}")
     print(f"tone_dbfs = {tone:.3f}")
     print(f"fullscale_v = {AMPLITUDE / 10 ** (tone / 20):.4f}")
+    print(f"tone level expected from the DAC pulses at this duty {expected_tone_dbfs(duty):.3f} dBFS")
+    print(f"tone_shift_error_db = {abs(tone - expected_tone_dbfs(duty)):.3f}")
     print(f"headroom_pct = {headroom:.2f}")
     print(f"power_mw = {result['power_w'] * 1e3:.4f}")
     return 0

@@ -95,3 +95,59 @@ def bits_of(code: int, width: int) -> list:
     if not 0 <= code < 2 ** width:
         raise ValueError(f"code {code} does not fit {width} bits")
     return [(code >> i) & 1 for i in range(width)]
+
+
+class Session:
+    """One ngspice process that keeps a circuit loaded between analyses.
+
+    Loading the kit's models and the modulator costs about five seconds, so
+    a trim search that runs a dozen sweeps sends them all to one process
+    in pipe mode.
+    """
+
+    def __init__(self, deck: str, workdir: Path, name: str):
+        workdir.mkdir(parents=True, exist_ok=True)
+        self.path = workdir / f"{name}.sp"
+        self.log = workdir / f"{name}.log"
+        self.workdir = workdir
+        self.path.write_text(deck)
+        self.count = 0
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(self.path)],
+                                        cwd=workdir, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.transcript = open(self.log, "w")
+        self.command(["set num_threads=1"])
+
+    def command(self, lines: list) -> str:
+        """Send control lines and return what ngspice printed for them; any error fails."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice for {self.path} has exited; see {self.log}")
+        self.count += 1
+        marker = f"end_of_batch_{self.count}"
+        self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.transcript.write("".join(text))
+                self.transcript.flush()
+                raise SimulationError(f"ngspice for {self.path} stopped; see {self.log}")
+            if line.strip() == marker:
+                break
+            text.append(line)
+        output = "".join(text)
+        self.transcript.write(output)
+        self.transcript.flush()
+        match = FATAL.search(output)
+        if match:
+            line = output[output.rfind("\n", 0, match.start()) + 1:output.find("\n", match.end())]
+            raise SimulationError(f"ngspice reported '{line.strip()}' in {self.path}")
+        return output
+
+    def close(self) -> None:
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.transcript.close()

@@ -1,5 +1,6 @@
 """Resonator fixtures in their loop loads, and the .ac sweeps of the trim search."""
 
+import atexit
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -174,22 +175,34 @@ def code_lines(which: int, f_code: int, q_code: int, vdd: float) -> list:
     return lines + [f"alter v{pin} dc={vdd * b}" for pin, b in zip(pins["q"], bits_of(q_code, 3))]
 
 
+_SESSIONS = {}
+
+
+def session(corner: Corner) -> ngspice.Session:
+    """The open modulator loaded once for every sweep of a run."""
+    key = str(corner.workdir)
+    if key not in _SESSIONS:
+        deck = fixture(corner) + "\n" + nodesets(corner) + "\n.end\n"
+        _SESSIONS[key] = ngspice.Session(deck, corner.workdir / "sweeps", "fixture")
+        atexit.register(_SESSIONS[key].close)
+    return _SESSIONS[key]
+
+
 def _sweep(corner: Corner, which: int, name: str, settings: list) -> list:
-    """One ngspice run of .ac sweeps; settings are (f_code, q_code, points, start, stop)."""
-    control = [".control", "set num_threads=1"]
+    """.ac sweeps on the loaded fixture; settings are (f_code, q_code, points, start, stop)."""
+    run = session(corner)
+    control = []
     for index, (f_code, q_code, points, start, stop) in enumerate(settings):
         control += code_lines(which, f_code, q_code, corner.vdd)
         control += [f"ac lin {points} {start:.6g} {stop:.6g}",
                     f"let response = {RESPONSE[which]}",
-                    f"wrdata {name}_{index}.txt response"]
-    control += [".endc", ".end"]
-    deck = fixture(corner) + "\n" + nodesets(corner) + "\n" + "\n".join(control) + "\n"
-    workdir = corner.workdir / f"resonator{which}"
-    ngspice.run(deck, workdir, name)
+                    f"wrdata {name}_{which}_{index}.txt response",
+                    "destroy all"]
+    run.command(control)
     responses = []
     for index in range(len(settings)):
         try:
-            table = ngspice.read_table(workdir / f"{name}_{index}.txt", 3)
+            table = ngspice.read_table(run.workdir / f"{name}_{which}_{index}.txt", 3)
         except ngspice.SimulationError:
             responses.append(Response(None, None))
             continue

@@ -51,3 +51,29 @@ def test_swapped_phases_break_the_loop():
     sndr_good = spectrum.sndr_db(loop.simulate(good, n, 0.5, tone_bin / n)["bits"], tone_bin)
     sndr_swapped = spectrum.sndr_db(loop.simulate(swapped, n, 0.5, tone_bin / n)["bits"], tone_bin)
     assert sndr_good - sndr_swapped > 20.0
+
+
+def test_dac_pulse_gain_follows_the_duty():
+    from model.loop_bench import pulse_gain
+    # the plan's figures for weights -0.707 and 1.707 at 45, 50 and 55% duty
+    for duty, gain in ((0.45, 0.724), (0.50, 0.637), (0.55, 0.554)):
+        assert pulse_gain(duty, -0.707, 1.707) == pytest.approx(gain, abs=1e-3)
+
+
+def test_dac_pulse_gain_sees_a_swapped_phase():
+    from model.loop_bench import pulse_gain
+    assert pulse_gain(0.45, 1.707, -0.707) != pytest.approx(pulse_gain(0.45, -0.707, 1.707), abs=0.01)
+
+
+def test_late_decisions_are_found():
+    from model.loop_bench import resolution_times
+    time = np.arange(0, 40e-9, 10e-12)
+    clock = np.where((time % 10e-9) < 5e-9, 0.0, 1.8)
+    parting = np.zeros_like(time)
+    for start, delay in ((5e-9, 0.3e-9), (15e-9, 0.4e-9), (25e-9, 6e-9), (35e-9, 0.2e-9)):
+        parting[(time >= start + delay) & (time < start + 5e-9)] = 1.8
+    times = resolution_times(time, clock, parting, 1.8)
+    assert times[0] == pytest.approx(0.3e-9, abs=20e-12)
+    assert times[1] == pytest.approx(0.4e-9, abs=20e-12)
+    assert np.isinf(times[2])
+    assert times[3] == pytest.approx(0.2e-9, abs=20e-12)
