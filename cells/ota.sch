@@ -12,7 +12,7 @@ C {opin.sym} 0 -120 0 0 {name=p5 lab=outp}
 C {opin.sym} 0 -100 0 0 {name=p6 lab=outn}
 C {ipin.sym} 0 -80 0 0 {name=p7 lab=vcm}
 C {ipin.sym} 0 -60 0 0 {name=p8 lab=nbias}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 120 0 0 {name=M1 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 120 0 0 {name=M1 W=160 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,8 +20,8 @@ C {lab_pin.sym} 180 120 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 220 90 0 1 {name=l2 lab=outn}
 C {lab_pin.sym} 220 150 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 220 120 0 1 {name=l4 lab=vss}
-T {input pair, lvt and wide for source headroom at vcm} 260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 120 0 0 {name=M2 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {input pair, lvt and W=160 so s1 and s2 sit 30 mV higher and the tail keeps its headroom below the degeneration drop} 260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 120 0 0 {name=M2 W=160 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,24 +30,24 @@ C {lab_pin.sym} 640 90 0 1 {name=l6 lab=outp}
 C {lab_pin.sym} 640 150 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 640 120 0 1 {name=l8 lab=vss}
 T {matches M1} 680 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M3 W=4 L=1 nf=1 mult=18 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=M3 W=4 L=1 nf=1 mult=19 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 180 340 0 0 {name=l9 lab=nbias}
-C {lab_pin.sym} 220 310 0 1 {name=l10 lab=s1}
+C {lab_pin.sym} 220 310 0 1 {name=l10 lab=sm}
 C {lab_pin.sym} 220 370 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 220 340 0 1 {name=l12 lab=vss}
-T {tail, 18 units for the 0.25 V linear range} 260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 340 0 0 {name=M4 W=4 L=1 nf=1 mult=18 model=nfet_01v8 spiceprefix=X
+T {tail half on sm, so its noise splits evenly into both sides and stays common mode, 19 units for the 0.25 V linear range} 260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 340 0 0 {name=M4 W=4 L=1 nf=1 mult=19 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 600 340 0 0 {name=l13 lab=nbias}
-C {lab_pin.sym} 640 310 0 1 {name=l14 lab=s2}
+C {lab_pin.sym} 640 310 0 1 {name=l14 lab=sm}
 C {lab_pin.sym} 640 370 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 640 340 0 1 {name=l16 lab=vss}
-T {tail, matches M3} 680 380 0 0 0.2 0.2 {}
+T {tail half, matches M3} 680 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 340 0 0 {name=M5 W=48 L=8 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
