@@ -103,6 +103,26 @@ CMFB loop cannot be opened at the pins
    loop. The stability deck uses Blackman's impedance method, holding the load
    gates to vdd at AC only.
 
+OTA tail noise at the input
+   Resonator 1's two OTAs made 78 to 80% of the modulator's output noise at
+   25 MHz, and their split tails alone 44 to 48%, because each tail on s1 or
+   s2 reaches the output as a differential current. The noise bench gave
+   325, 290 and 339 nV/rtHz at tt, ss_cold and ff_hot. Both tail halves now
+   sit on the degeneration's midpoint sm, where their noise splits evenly
+   into the two sides and stays common mode. Moved alone, the tails fell to
+   0.106 V at ss_cold (13 mV above saturation) under the degeneration drop,
+   lost 6 to 8% of their current and G fell by 3.6 to 4.5% (OTA alone, DC).
+   With 19 units per half and the input pair widened from W=80 to W=160,
+   s1 and s2 rose by 30 mV and G came back, but the open modulator's
+   operating point failed at ss_cold (gmin and source stepping), so the trim
+   bench stopped there. The pair is now W=192, which converges at every
+   corner. The OTA alone gives 9.4, 8.9 and 9.6 nV/rtHz against 15.3, 13.8
+   and 15.9, a linear range of 0.272, 0.208 and 0.336 V against 0.266, 0.198
+   and 0.334 V (1 mV sweep steps), and tails 33 to 47 mV above saturation at
+   rest (0.126 V at ss_cold) and 43 mV or more at 0.25 V peak. The noise bench gives 238, 217 and
+   246 nV/rtHz, and both resonators trim at f codes 23, 2 and 53 to 54 (trim
+   bench, all within 0.45%).
+
 Quantizer, DACs and clocks
 --------------------------
 
@@ -311,9 +331,9 @@ that only the behavioural model with their curves can estimate.
 corner   resonator 1   input noise  thermal    input gm     input gm       ota HD3       coupler  total
          codes, Q      (nV/rtHz)    (dB)       HD3, 0.5 V   HD3, 0.25 V    0.25 V        HD3      (dB)
 ======== ============= ============ ========== ============ ============== ============= ======== ========
-tt       24, 5, 133    325          54.7       82.0         81.1           43.5          91.7     54.1
-ss_cold  4, 4, 56      290          55.7       53.4         67.6           36.8          71.5     54.7
-ff_hot   54, 5, 100    339          54.3       60.0         78.1           48.3          75.8     53.8
+tt       23, 3, 78     238          57.4       82.0         81.1           43.8          93.1     56.4
+ss_cold  2, 2, 61      217          58.2       53.4         67.6           37.9          71.5     56.6
+ff_hot   53, 3, 56     246          57.1       60.0         78.1           48.3          75.6     56.1
 ======== ============= ============ ========== ============ ============== ============= ======== ========
 
 HD3 figures are in dB below the fundamental, the coupler's at 0.2 V peak.
@@ -321,22 +341,11 @@ The input transconductor's HD3 does not follow a cubic law at tt (82.0 dB
 at full scale and 81.1 dB at the tone), so its printed IIP3 is only an
 equivalent.
 
-The total leaves 3.8 dB of margin at ff_hot, 4.1 dB at tt and 4.7 dB at
-ss_cold, under the 6 dB aim at every corner. Thermal noise sets it. The
-input noise is three times the plan's 100 nV/rtHz, and the thermal term is
-54.3 to 55.7 dB against the plan's 65 dB. Resonator 1's two OTAs make 78 to
-80% of the output noise power at 25 MHz. Their split tail current sources
-(XM3, XM4) give 44 to 48% of the total and their degeneration resistors 11
-to 12%, because with split tails each tail's noise reaches the output as a
-differential current. The input transconductor gives 8%, resonator 1's DACs
-7 to 9% and its qneg cell 5%.
-
-A 6 dB margin needs a thermal term of 57.0 to 57.4 dB, which is about 240 to
-250 nV/rtHz, or 2.3 to 2.7 dB less noise power. Removing the OTA tails'
-share alone would give 2.5 to 2.8 dB, just enough at every corner. Tails
-that carry the same current with a lower transconductance (longer devices,
-or source degeneration within the 0.2 V of tail headroom at ss_cold), a
-shared tail that keeps tail noise in the common mode, or a larger input
-transconductance against the state swing would each move this term. The
-OTA's HD3 of 36.8 dB at ss_cold is the largest distortion figure and must be
-confirmed in the behavioural model.
+The total leaves 6.1 dB of margin at ff_hot, 6.4 dB at tt and 6.6 dB at
+ss_cold, against the 6 dB aim. Thermal noise still sets it. The input noise
+is more than twice the plan's 100 nV/rtHz. Resonator 1's two OTAs make 60%
+of the output noise power at 25 MHz, mostly their degeneration resistors,
+loads and input pairs, since the tails sit on the degeneration's midpoint.
+The input transconductor gives 14 to 15%, resonator 1's DACs 14 to 15% and
+its qneg cell 10%. The OTA's HD3 of 37.9 dB at ss_cold is the largest
+distortion figure and must be confirmed in the behavioural model.
