@@ -121,7 +121,9 @@ OTA tail noise at the input
    and 0.334 V (1 mV sweep steps), and tails 33 to 47 mV above saturation at
    rest (0.126 V at ss_cold) and 43 mV or more at 0.25 V peak. The noise bench gives 238, 217 and
    246 nV/rtHz, and both resonators trim at f codes 23, 2 and 53 to 54 (trim
-   bench, all within 0.45%).
+   bench, all within 0.45%). The common-mode loops keep 56.5, 59.9 and
+   50.6 degrees (stability bench), and start-up takes at most 2.74 us at
+   ss_cold.
 
 Quantizer, DACs and clocks
 --------------------------
