@@ -25,7 +25,9 @@ sim: cells
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 loop: cells
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	  echo "full printout of the loop bench: build/signoff/bandpass.sim.loop/spec/loop/$(CORNER)/command.log"; \
+	  exit $$status
 
 test: cells
 	python3 -m pytest -q tests
