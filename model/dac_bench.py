@@ -17,10 +17,17 @@ F_CODE = 32
 EDGE = 0.2e-9
 CLOCK_DELAY = 1e-9
 # the driver rail settles with a 65 ns time constant, so the edges are read late
-SETTLE_PERIODS = 40
+SETTLE_PERIODS = 20
 MEASURED_PERIODS = 2
-STEP = 10e-12
+STEP = 20e-12
+MAX_STEP = 0.2e-9
+# forced time points around each measured clock edge, so the switching spikes are resolved
+FINE_STEP = 20e-12
+FINE_SPAN = (-0.1e-9, 1.1e-9)
 UNDER_TEST = "xd4h"
+EDGE_POLARITY = 1
+EDGE_GUARD = 0.3e-9
+SETTLED = 1.2e-9
 
 
 def net_of(element, port: str, ports: dict) -> str:
@@ -169,10 +176,122 @@ def sensitivity_pct(steady: float, ripple: complex) -> float:
     return 100.0 * abs(ripple) / abs(steady)
 
 
+def edges_deck(corner: Corner, dut: str, polarity: int, currents: dict) -> tuple:
+    """Clocked fixture with the steered DACs' mean currents returned; returns (deck, en net)."""
+    lines, steered = fixture(corner, dut, polarity, clocked=True)
+    # the windows are open half of each period
+    lines += balance_lines(corner, dut, steered, currents, 0.5)
+    ports = ports_of(corner.netlist)
+    window = net_of(Netlist.read().element(dut), "en", ports)
+    p, n = meter_names(dut)
+    stop = (SETTLE_PERIODS + MEASURED_PERIODS) * PERIOD + CLOCK_DELAY
+    start = SETTLE_PERIODS * PERIOD + CLOCK_DELAY
+    points = []
+    for edge in start + np.arange(3) * PERIOD / 2:
+        points += list(edge + np.arange(FINE_SPAN[0], FINE_SPAN[1], FINE_STEP))
+    # a breakpoint source, its corners pin the time steps
+    corners = " ".join(f"{t:.5e} {1e-3 * (k % 2):g}" for k, t in enumerate(points))
+    lines += [f"vpin pin 0 pwl(0 0 {corners})", "rpin pin 0 1meg"]
+    control = [
+        ".control", "set num_threads=1",
+        f"save v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail)",
+        f"tran {STEP:.4g} {stop:.6g} {start:.6g} {MAX_STEP:.4g}",
+        f"wrdata edges.txt v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail)",
+        ".endc", ".end",
+    ]
+    nodes = loop_nodesets(corner).replace("v(xdut.", "v(")
+    deck = "\n".join(lines + [nodes, "* gear, because trapezoidal integration rings on the ammeter currents",
+                               ".option method=gear"] + control) + "\n"
+    return deck, window
+
+
+def crossings(time: np.ndarray, wave: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    """Times at which a waveform crosses a level in one direction, interpolated."""
+    above = wave > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float) -> dict:
+    """Overshoot, tail dip and pulse charge error of one DAC over one whole period.
+
+    The window is open while enable is high. Levels are means over each
+    state from SETTLED after its edge, so the edges stay out of them.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 100 or np.any(np.diff(time) <= 0):
+        raise ValueError("the record is too short or not in time order")
+    opens = crossings(time, enable, vdd / 2, True)
+    closes = crossings(time, enable, vdd / 2, False)
+    if opens.size < 1:
+        raise ValueError("the window never opens in the record")
+    start = opens[0]
+    later = closes[closes > start]
+    after = opens[opens > start]
+    if later.size < 1 or after.size < 1:
+        raise ValueError("the record holds no whole period after the first window opens")
+    close, end = later[0], after[0]
+    period = end - start
+
+    def mean(wave, a, b):
+        if a < time[0] or b > time[-1]:
+            raise ValueError("a level falls outside the record")
+        grid = np.linspace(a, b, 64)
+        return float(np.mean(np.interp(grid, time, wave)))
+
+    diff = np.asarray(sink_p) - np.asarray(sink_n)
+    on_level = mean(diff, start + SETTLED, close)
+    split_level = mean(diff, close + SETTLED, end)
+    step = on_level - split_level
+    if abs(step) < 1e-9:
+        raise ValueError("the DAC does not switch")
+
+    # a whole period starting mid-split, so both edges fall inside it
+    origin = start - 0.5 * (end - close)
+    span = (time >= origin) & (time <= origin + period)
+    charge = np.trapezoid(diff[span] - split_level, time[span])
+    ideal = step * (close - start)
+
+    excursion = np.max(np.abs(diff[span] - split_level))
+    overshoot = 100.0 * (excursion / abs(step) - 1.0)
+
+    peak = 0.0
+    for sink in (np.asarray(sink_p), np.asarray(sink_n)):
+        peak = max(peak, float(np.max(np.abs(sink[span]))))
+
+    # each tail against its settled levels on either side of the edge
+    dip = 0.0
+    for tail in tails:
+        tail = np.asarray(tail)
+        for edge in (start, close):
+            before = mean(tail, edge - EDGE_GUARD, edge - 0.25 * EDGE_GUARD)
+            after = mean(tail, edge + 3 * EDGE_GUARD, edge + 4 * EDGE_GUARD)
+            inside = (time >= edge) & (time <= edge + 4 * EDGE_GUARD)
+            dip = max(dip, min(before, after) - float(np.min(tail[inside])))
+
+    return {"step": step, "window": close - start, "overshoot_pct": abs(overshoot),
+            "peak": peak, "tail_dip_mv": abs(dip) * 1e3,
+            "charge_error_pct": abs(100.0 * (charge / ideal - 1.0))}
+
+
+def edges(corner: Corner, dut: str, polarity: int, currents: dict) -> dict:
+    deck, _ = edges_deck(corner, dut, polarity, currents)
+    workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
+    ngspice.run(deck, workdir, "edges")
+    table = ngspice.read_table(workdir / "edges.txt", 12)
+    found = pulse_figures(table[:, 0], table[:, 1], table[:, 3], table[:, 5],
+                          (table[:, 7], table[:, 9]), corner.vdd)
+    found["rail"] = float(np.mean(table[:, 11]))
+    return found
+
+
 def main() -> int:
     corner = Corner.from_environment()
     print("figures from the schematic netlists, loop held open at the DAC inputs")
     worst = None
+    pulse = {"overshoot_pct": 0.0, "tail_dip_mv": 0.0, "charge_error_pct": 0.0}
     for polarity in (1, 0):
         currents = operating_point(corner, UNDER_TEST, polarity)
         steady, ripple = supply_sensitivity(corner, UNDER_TEST, polarity, currents)
@@ -180,7 +299,20 @@ def main() -> int:
         print(f"{UNDER_TEST} d={polarity}: steered {steady * 1e6:.3f} uA, "
               f"25 MHz ripple {abs(ripple) * 1e9:.2f} nA/V, {pct:.4f} %/V")
         worst = pct if worst is None else max(worst, pct)
+        # the two sides are mirror images, so one polarity carries the edge figures
+        if polarity != EDGE_POLARITY:
+            continue
+        found = edges(corner, UNDER_TEST, polarity, currents)
+        print(f"{UNDER_TEST} d={polarity}: pulse {found['step'] * 1e6:.3f} uA over "
+              f"{found['window'] * 1e9:.4f} ns, overshoot {found['overshoot_pct']:.2f} %, "
+              f"single-ended peak {found['peak'] * 1e6:.1f} uA, "
+              f"tail dip {found['tail_dip_mv']:.2f} mV, charge error {found['charge_error_pct']:.3f} %, "
+              f"driver rail {found['rail']:.3f} V")
+        for key in pulse:
+            pulse[key] = max(pulse[key], found[key])
     print(f"supply_pct_per_v = {worst:.4f}")
+    for key, value in pulse.items():
+        print(f"{key} = {value:.4f}")
     return 0
 
 
