@@ -16,7 +16,7 @@ Q_CODE = 4
 F_CODE = 32
 EDGE = 0.2e-9
 CLOCK_DELAY = 1e-9
-# the driver rail settles with a 65 ns time constant, so the edges are read late
+# the two-section driver rail settles over about 150 ns, so the edges are read late
 SETTLE_PERIODS = 20
 MEASURED_PERIODS = 2
 STEP = 20e-12
@@ -214,11 +214,12 @@ def crossings(time: np.ndarray, wave: np.ndarray, level: float, rising: bool) ->
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float) -> dict:
+def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float, polarity: int) -> dict:
     """Overshoot, tail dip and pulse charge error of one DAC over one whole period.
 
-    The window is open while enable is high. Levels are means over each
-    state from SETTLED after its edge, so the edges stay out of them.
+    The window is open while enable is high, and d = 1 steers the current
+    into outp. Levels are means over each state from SETTLED after its
+    edge, so the edges stay out of them.
     """
     time = np.asarray(time, dtype=float)
     if time.size < 100 or np.any(np.diff(time) <= 0):
@@ -247,6 +248,8 @@ def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float) -> dict:
     step = on_level - split_level
     if abs(step) < 1e-9:
         raise ValueError("the DAC does not switch")
+    if (step > 0) != bool(polarity):
+        raise ValueError("the DAC steers against its data in the window")
 
     # a whole period starting mid-split, so both edges fall inside it
     origin = start - 0.5 * (end - close)
@@ -255,7 +258,7 @@ def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float) -> dict:
     ideal = step * (close - start)
 
     excursion = np.max(np.abs(diff[span] - split_level))
-    overshoot = 100.0 * (excursion / abs(step) - 1.0)
+    overshoot = max(0.0, 100.0 * (excursion / abs(step) - 1.0))
 
     peak = 0.0
     for sink in (np.asarray(sink_p), np.asarray(sink_n)):
@@ -271,7 +274,7 @@ def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float) -> dict:
             inside = (time >= edge) & (time <= edge + 4 * EDGE_GUARD)
             dip = max(dip, min(before, after) - float(np.min(tail[inside])))
 
-    return {"step": step, "window": close - start, "overshoot_pct": abs(overshoot),
+    return {"step": step, "window": close - start, "overshoot_pct": overshoot,
             "peak": peak, "tail_dip_mv": abs(dip) * 1e3,
             "charge_error_pct": abs(100.0 * (charge / ideal - 1.0))}
 
@@ -282,37 +285,51 @@ def edges(corner: Corner, dut: str, polarity: int, currents: dict) -> dict:
     ngspice.run(deck, workdir, "edges")
     table = ngspice.read_table(workdir / "edges.txt", 12)
     found = pulse_figures(table[:, 0], table[:, 1], table[:, 3], table[:, 5],
-                          (table[:, 7], table[:, 9]), corner.vdd)
+                          (table[:, 7], table[:, 9]), corner.vdd, polarity)
     found["rail"] = float(np.mean(table[:, 11]))
     return found
+
+
+def worst(values: dict) -> tuple:
+    """Largest figure and its key."""
+    if not values:
+        raise ValueError("no figures to pick from")
+    key = max(values, key=lambda k: values[k])
+    return values[key], key
 
 
 def main() -> int:
     corner = Corner.from_environment()
     print("figures from the schematic netlists, loop held open at the DAC inputs")
-    worst = None
-    pulse = {"overshoot_pct": 0.0, "tail_dip_mv": 0.0, "charge_error_pct": 0.0}
+    sensitivity = {}
+    found = None
     for polarity in (1, 0):
         currents = operating_point(corner, UNDER_TEST, polarity)
         steady, ripple = supply_sensitivity(corner, UNDER_TEST, polarity, currents)
-        pct = sensitivity_pct(steady, ripple)
+        sensitivity[polarity] = sensitivity_pct(steady, ripple)
         print(f"{UNDER_TEST} d={polarity}: steered {steady * 1e6:.3f} uA, "
-              f"25 MHz ripple {abs(ripple) * 1e9:.2f} nA/V, {pct:.4f} %/V")
-        worst = pct if worst is None else max(worst, pct)
+              f"25 MHz ripple {abs(ripple) * 1e9:.2f} nA/V, {sensitivity[polarity]:.4f} %/V")
         # the two sides are mirror images, so one polarity carries the edge figures
-        if polarity != EDGE_POLARITY:
-            continue
-        found = edges(corner, UNDER_TEST, polarity, currents)
-        print(f"{UNDER_TEST} d={polarity}: pulse {found['step'] * 1e6:.3f} uA over "
-              f"{found['window'] * 1e9:.4f} ns, overshoot {found['overshoot_pct']:.2f} %, "
-              f"single-ended peak {found['peak'] * 1e6:.1f} uA, "
-              f"tail dip {found['tail_dip_mv']:.2f} mV, charge error {found['charge_error_pct']:.3f} %, "
-              f"driver rail {found['rail']:.3f} V")
-        for key in pulse:
-            pulse[key] = max(pulse[key], found[key])
-    print(f"supply_pct_per_v = {worst:.4f}")
-    for key, value in pulse.items():
-        print(f"{key} = {value:.4f}")
+        if polarity == EDGE_POLARITY:
+            found = edges(corner, UNDER_TEST, polarity, currents)
+            print(f"{UNDER_TEST} d={polarity}: pulse {found['step'] * 1e6:.3f} uA over "
+                  f"{found['window'] * 1e9:.4f} ns, overshoot {found['overshoot_pct']:.2f} %, "
+                  f"single-ended peak {found['peak'] * 1e6:.1f} uA, "
+                  f"tail dip {found['tail_dip_mv']:.2f} mV, charge error {found['charge_error_pct']:.3f} %, "
+                  f"driver rail {found['rail']:.3f} V")
+
+    others = [e.name for e in Netlist.read().instances_of("dac") if e.name.lower() != UNDER_TEST]
+    for name in others:
+        currents = operating_point(corner, name, EDGE_POLARITY)
+        steady, ripple = supply_sensitivity(corner, name, EDGE_POLARITY, currents)
+        print(f"{name} d={EDGE_POLARITY}: steered {steady * 1e6:.3f} uA, "
+              f"{sensitivity_pct(steady, ripple):.4f} %/V")
+
+    value, polarity = worst(sensitivity)
+    print(f"worst polarity d={polarity}")
+    print(f"supply_pct_per_v = {value:.4f}")
+    for key in ("overshoot_pct", "tail_dip_mv", "charge_error_pct"):
+        print(f"{key} = {found[key]:.4f}")
     return 0
 
 
