@@ -116,6 +116,50 @@ Comparator clock early
    dummy gate load on the replica driver brings the loop delay within 15 ps of
    10 ns at every corner.
 
+DAC switches broke before they made
+   The switch turning off was driven by the NAND and the one turning on by
+   the inverter after it, so every opening edge left the tail without a
+   path. On the dac bench at tt (k4h, old cell) the tail dipped 79 mV and one
+   output peaked at 171 uA on a 68 uA pulse (overshoot of the differential
+   current 192%). Each switch pair is now driven by a cross-coupled NAND
+   latch on the driver rail, whose falling output waits for the rising one,
+   and dummy switches driven in antiphase sit on both outputs. The dip is
+   18.5 mV at tt, 13.5 mV at ss_cold and 20.9 mV at ff_hot, and the
+   overshoot 59%, 67% and 24%.
+
+Steered DAC current followed vdd
+   The dac bench gave 5.68 %/V at tt, 5.58 %/V at ss_cold and 7.34 %/V at
+   ff_hot for the steered k4h DAC (old cell). Three paths were found with
+   diagnostic runs of the bench's fixture. The DAC reference diode ripples
+   0.44 V/V at 25 MHz and the bias cell's filter leaves 3.6 mV/V on dbias.
+   With a clean dbias the cell gave 0.35 %/V at tt, so dbias carried the
+   rest. With a 200 kohm and 1 pF filter in each unit
+   (first attempt) tt fell to 0.31 %/V but ss_cold stayed at 1.48 %/V,
+   because there the on switches sit near saturation and the tail followed
+   the 79 mV/V of rail ripple by 0.58. Wider switches (second attempt, W=2)
+   gave 0.53 %/V at ss_cold but 1.12 %/V at tt, because the on output then
+   sees much more capacitance than the off output, and node A's 15 mV/V of
+   common-mode ripple becomes differential current. The cell now has two
+   200 kohm and 0.5 pF sections on its tail bias, two 50 kohm and 1.35 pF
+   sections on the driver rail (5.6 mV/V of ripple), and dummy switches
+   into a dummy tail node, so that each output always sees one switch on
+   into a tail-like node. With a one-section rail (third attempt) ss_cold was
+   still 1.65 %/V. The bench now gives 0.204, 0.166 and 0.258 %/V at tt,
+   ss_cold and ff_hot, and the worst of 20 samples of psrr at ss_cold rose
+   from 43.5 to 50.2 dB.
+
+DAC pulse charge follows the node voltages
+   A triode switch's tail takes the voltage of the output it is switched to,
+   so at every edge the tail and dummy capacitance (about 7 fF a unit) is
+   recharged from the outputs. The dac bench reads a charge error of +2.4%
+   at tt, +0.6% at ss_cold and -2.9% at ff_hot, where outp - outn at the
+   edges is +34, +4.5 and -25 mV, so about 0.5% is the cell's own and the
+   rest follows the node difference. The sink grows with the voltage of the
+   node it switches to, so the switching DACs load node A like a
+   conductance that the static trim fixtures do not see. The opening and
+   closing 50% points are matched within 20 ps by the slow pull-down in the
+   data NAND.
+
 Modulator
 ---------
 

@@ -182,7 +182,9 @@ def edges_deck(corner: Corner, dut: str, polarity: int, currents: dict) -> tuple
     # the windows are open half of each period
     lines += balance_lines(corner, dut, steered, currents, 0.5)
     ports = ports_of(corner.netlist)
-    window = net_of(Netlist.read().element(dut), "en", ports)
+    element = Netlist.read().element(dut)
+    window = net_of(element, "en", ports)
+    nodes = f"v({net_of(element, 'outp', ports)}) v({net_of(element, 'outn', ports)})"
     p, n = meter_names(dut)
     stop = (SETTLE_PERIODS + MEASURED_PERIODS) * PERIOD + CLOCK_DELAY
     start = SETTLE_PERIODS * PERIOD + CLOCK_DELAY
@@ -194,13 +196,13 @@ def edges_deck(corner: Corner, dut: str, polarity: int, currents: dict) -> tuple
     lines += [f"vpin pin 0 pwl(0 0 {corners})", "rpin pin 0 1meg"]
     control = [
         ".control", "set num_threads=1",
-        f"save v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail)",
+        f"save v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail) {nodes}",
         f"tran {STEP:.4g} {stop:.6g} {start:.6g} {MAX_STEP:.4g}",
-        f"wrdata edges.txt v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail)",
+        f"wrdata edges.txt v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail) {nodes}",
         ".endc", ".end",
     ]
-    nodes = loop_nodesets(corner).replace("v(xdut.", "v(")
-    deck = "\n".join(lines + [nodes, "* gear, because trapezoidal integration rings on the ammeter currents",
+    nodesets = loop_nodesets(corner).replace("v(xdut.", "v(")
+    deck = "\n".join(lines + [nodesets, "* gear, because trapezoidal integration rings on the ammeter currents",
                                ".option method=gear"] + control) + "\n"
     return deck, window
 
@@ -283,10 +285,14 @@ def edges(corner: Corner, dut: str, polarity: int, currents: dict) -> dict:
     deck, _ = edges_deck(corner, dut, polarity, currents)
     workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
     ngspice.run(deck, workdir, "edges")
-    table = ngspice.read_table(workdir / "edges.txt", 12)
-    found = pulse_figures(table[:, 0], table[:, 1], table[:, 3], table[:, 5],
+    table = ngspice.read_table(workdir / "edges.txt", 16)
+    time = table[:, 0]
+    found = pulse_figures(time, table[:, 1], table[:, 3], table[:, 5],
                           (table[:, 7], table[:, 9]), corner.vdd, polarity)
     found["rail"] = float(np.mean(table[:, 11]))
+    # the tail follows the output it is switched to, so this difference moves charge at each edge
+    edges_at = np.concatenate([crossings(time, table[:, 1], corner.vdd / 2, rising) for rising in (True, False)])
+    found["nodes"] = float(np.mean(np.interp(edges_at, time, table[:, 13] - table[:, 15])))
     return found
 
 
@@ -316,7 +322,7 @@ def main() -> int:
                   f"{found['window'] * 1e9:.4f} ns, overshoot {found['overshoot_pct']:.2f} %, "
                   f"single-ended peak {found['peak'] * 1e6:.1f} uA, "
                   f"tail dip {found['tail_dip_mv']:.2f} mV, charge error {found['charge_error_pct']:.3f} %, "
-                  f"driver rail {found['rail']:.3f} V")
+                  f"driver rail {found['rail']:.3f} V, outp - outn at the edges {found['nodes'] * 1e3:.1f} mV")
 
     others = [e.name for e in Netlist.read().instances_of("dac") if e.name.lower() != UNDER_TEST]
     for name in others:
