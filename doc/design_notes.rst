@@ -140,13 +140,15 @@ Steered DAC current followed vdd
    gave 0.53 %/V at ss_cold but 1.12 %/V at tt, because the on output then
    sees much more capacitance than the off output, and node A's 15 mV/V of
    common-mode ripple becomes differential current. The cell now has two
-   200 kohm and 0.5 pF sections on its tail bias, two 50 kohm and 1.35 pF
+   100 kohm and 0.5 pF sections on its tail bias, two 50 kohm and 1.35 pF
    sections on the driver rail (5.6 mV/V of ripple), and dummy switches
    into a dummy tail node, so that each output always sees one switch on
    into a tail-like node. With a one-section rail (third attempt) ss_cold was
-   still 1.65 %/V. The bench now gives 0.204, 0.166 and 0.258 %/V at tt,
+   still 1.65 %/V. The bench now gives 0.185, 0.203 and 0.280 %/V at tt,
    ss_cold and ff_hot, and the worst of 20 samples of psrr at ss_cold rose
-   from 43.5 to 50.2 dB.
+   from 43.5 to 50.2 dB. The bias sections were first 200 kohm, which
+   delayed the DAC current to 90% by 1.86 us after a dbias step at ss_cold.
+   At 100 kohm it takes 0.93 us, for about the same rejection.
 
 DAC pulse charge follows the node voltages
    A triode switch's tail takes the voltage of the output it is switched to,
