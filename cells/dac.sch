@@ -199,7 +199,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=Mia2 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum} 2780 140 0 0 0.2 0.2 {}
+T {minimum, its edge only ends the opening} 2780 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 100 0 0 {name=l81 lab=va}
 C {lab_pin.sym} 2740 130 0 1 {name=l82 lab=ua}
 C {lab_pin.sym} 2740 70 0 1 {name=l83 lab=vdd}
@@ -335,7 +335,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2720 600 0 0 {name=Mib2 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum} 2780 640 0 0 0.2 0.2 {}
+T {minimum, its edge only ends the opening} 2780 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 600 0 0 {name=l141 lab=vb}
 C {lab_pin.sym} 2740 630 0 1 {name=l142 lab=ub}
 C {lab_pin.sym} 2740 570 0 1 {name=l143 lab=vdd}
@@ -419,7 +419,7 @@ C {lab_pin.sym} 200 1120 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 200 1180 0 1 {name=l178 lab=railmid}
 C {lab_pin.sym} 180 1150 0 0 {name=l179 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1150 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {1.35 pF} 670 1120 0 0 0.2 0.2 {}
+T {1.35 pF, a 2.4 MHz corner with R1} 670 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1120 0 1 {name=l180 lab=railmid}
 C {lab_pin.sym} 620 1180 0 1 {name=l181 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1040 1150 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 1040 1120 0 1 {name=l182 lab=railmid}
 C {lab_pin.sym} 1040 1180 0 1 {name=l183 lab=rail}
 C {lab_pin.sym} 1020 1150 0 0 {name=l184 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1150 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {1.35 pF} 1510 1120 0 0 0.2 0.2 {}
+T {1.35 pF, a 2.4 MHz corner with R2, and the charge for the gates} 1510 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 1120 0 1 {name=l185 lab=rail}
 C {lab_pin.sym} 1460 1180 0 1 {name=l186 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 1350 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 200 1320 0 1 {name=l187 lab=dbias}
 C {lab_pin.sym} 200 1380 0 1 {name=l188 lab=biasmid}
 C {lab_pin.sym} 180 1350 0 0 {name=l189 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1350 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {0.5 pF} 670 1320 0 0 0.2 0.2 {}
+T {0.5 pF, a 3.2 MHz corner with R3} 670 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1320 0 1 {name=l190 lab=biasmid}
 C {lab_pin.sym} 620 1380 0 1 {name=l191 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1040 1350 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
