@@ -199,7 +199,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2720 100 0 0 {name=Mia2 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum, its edge only ends the opening} 2780 140 0 0 0.2 0.2 {}
+T {minimum, its rising edge only lets the old switch break} 2780 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 100 0 0 {name=l81 lab=va}
 C {lab_pin.sym} 2740 130 0 1 {name=l82 lab=ua}
 C {lab_pin.sym} 2740 70 0 1 {name=l83 lab=vdd}
@@ -335,7 +335,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2720 600 0 0 {name=Mib2 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum, its edge only ends the opening} 2780 640 0 0 0.2 0.2 {}
+T {minimum, its rising edge only lets the old switch break} 2780 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 600 0 0 {name=l141 lab=vb}
 C {lab_pin.sym} 2740 630 0 1 {name=l142 lab=ub}
 C {lab_pin.sym} 2740 570 0 1 {name=l143 lab=vdd}
