@@ -9,7 +9,7 @@ netlists := $(addprefix build/cells/,$(addsuffix .spice,$(cell_names)))
 .PHONY: setup cells sim loop test signoff crossed clean
 
 setup:
-	python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	python3 -m pip install -q --disable-pip-version-check "numpy>=2.0" scipy pytest
 	mkdir -p $(HOME)/.xschem
 
 cells: $(netlists)

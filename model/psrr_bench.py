@@ -60,7 +60,7 @@ def psrr_deck(corner: Corner, codes: dict) -> tuple:
     balance = {node: 0.0 for pair in NODES.values() for node in pair}
     deck = fixture(corner, codes=codes, balance=balance).replace(
         f"vdd vdd 0 dc {corner.vdd}", f"vdd vdd 0 dc {corner.vdd} ac 0")
-    control = [".control", "set num_threads=1", *dac_currents(netlist)]
+    control = [".option klu", ".control", "set num_threads=1", *dac_currents(netlist)]
     for state in states:
         control += state_lines(netlist, state, corner.vdd)
     control += [".endc", ".end"]

@@ -182,7 +182,7 @@ def session(corner: Corner) -> ngspice.Session:
     """The open modulator loaded once for every sweep of a run."""
     key = str(corner.workdir)
     if key not in _SESSIONS:
-        deck = fixture(corner) + "\n" + nodesets(corner) + "\n.end\n"
+        deck = fixture(corner) + "\n" + nodesets(corner) + "\n.option klu\n.end\n"
         _SESSIONS[key] = ngspice.Session(deck, corner.workdir / "sweeps", "fixture")
         atexit.register(_SESSIONS[key].close)
     return _SESSIONS[key]
