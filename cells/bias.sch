@@ -591,7 +591,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=M22
 W=4
 L=2
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -605,12 +605,12 @@ C {lab_pin.sym} 3180 0 0 0 {name=l142 lab=drive}
 C {lab_pin.sym} 3220 30 0 1 {name=l143 lab=dref}
 C {lab_pin.sym} 3220 -30 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 3220 0 0 1 {name=l145 lab=vdd}
-T {copy of M21} 3270 -30 0 0 0.2 0.2 {}
+T {four copies of M21, so dref charges the dac units filter capacitors at 16 uA} 3270 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M23
 W=4
 L=1
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -624,11 +624,11 @@ C {lab_pin.sym} 3180 200 0 0 {name=l146 lab=dref}
 C {lab_pin.sym} 3220 170 0 1 {name=l147 lab=dref}
 C {lab_pin.sym} 3220 230 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 3220 200 0 1 {name=l149 lab=vss}
-T {unit device, Iu = 4 uA at tt} 3270 170 0 0 0.2 0.2 {}
+T {four unit devices, 4 uA each at tt, as the dac half tails} 3270 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=C6 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 370 0 1 {name=l150 lab=dbias}
 C {lab_pin.sym} 3200 430 0 1 {name=l151 lab=vss}
-T {dbias decoupling, 4 pF, with Rdf a 400 kHz low-pass, cuts supply ripple and tail kickback} 3250 370 0 0 0.2 0.2 {}
+T {dbias decoupling, 4 pF, with Rdf and the dac units own filter capacitors a 400 kHz low-pass} 3250 370 0 0 0.2 0.2 {}
 C {capa.sym} 3200 600 0 0 {name=CW2 m=1 value=200f footprint=1206 device=capacitor}
 C {lab_pin.sym} 3200 570 0 1 {name=l152 lab=nbias}
 C {lab_pin.sym} 3200 630 0 1 {name=l153 lab=vss}
@@ -637,11 +637,11 @@ C {capa.sym} 3200 800 0 0 {name=CW3 m=1 value=200f footprint=1206 device=capacit
 C {lab_pin.sym} 3200 770 0 1 {name=l154 lab=dbias}
 C {lab_pin.sym} 3200 830 0 1 {name=l155 lab=vss}
 T {wire estimate} 3250 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 200 0 0 {name=Rdf W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 200 0 0 {name=Rdf W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 170 0 1 {name=l156 lab=dref}
 C {lab_pin.sym} 3600 230 0 1 {name=l157 lab=dbias}
 C {lab_pin.sym} 3580 200 0 0 {name=l158 lab=vss}
-T {dbias filter, about 100k, because supply ripple on dbias reached the resonator through dac half-tail mismatch} 3650 170 0 0 0.2 0.2 {}
+T {dbias filter, about 9k, the 41 pF of the dac units own filters make the pole, and 100k held them uncharged for 10 us} 3650 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3600 600 0 0 {name=Rnf W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 570 0 1 {name=l159 lab=nref}
 C {lab_pin.sym} 3600 630 0 1 {name=l160 lab=nbias}
@@ -729,3 +729,22 @@ C {lab_pin.sym} 4320 630 0 1 {name=l178 lab=vcm}
 C {lab_pin.sym} 4320 600 0 1 {name=l179 lab=vdd}
 T {with M26, passes vcm near vdd/2 at ss_cold} 4370 570 0 0 0.2 0.2 {}
 T {the switches are off in operation with their gates at vss or near vdd, so the filters keep their supply rejection} 4260 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 1000 0 0 {name=M28
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 1000 0 0 {name=l200 lab=charged}
+C {lab_pin.sym} 4320 970 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 4320 1030 0 1 {name=l202 lab=dref}
+C {lab_pin.sym} 4320 1000 0 1 {name=l203 lab=vdd}
+T {adds about 15 uA into dref while the timer runs, because the 4 uA reference alone took 7 us to charge the dac units filter capacitors} 4370 970 0 0 0.2 0.2 {}

@@ -29,12 +29,12 @@ C {lab_pin.sym} 640 90 0 1 {name=l6 lab=outp}
 C {lab_pin.sym} 640 150 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 640 120 0 1 {name=l8 lab=vss}
 T {matches M1} 680 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 120 0 0 {name=R1 W=1 L=46 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 120 0 0 {name=R1 W=1 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 90 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 1040 150 0 0 {name=l10 lab=sm}
 C {lab_pin.sym} 1020 120 0 0 {name=l11 lab=vss}
-T {degeneration half, sets the transconductance and so full scale against the dac units} 1100 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1460 120 0 0 {name=R2 W=1 L=46 model=res_high_po spiceprefix=X mult=1}
+T {degeneration half, sets the transconductance} 1100 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1460 120 0 0 {name=R2 W=1 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1460 90 0 0 {name=l12 lab=s2}
 C {lab_pin.sym} 1460 150 0 0 {name=l13 lab=sm}
 C {lab_pin.sym} 1440 120 0 0 {name=l14 lab=vss}

@@ -346,6 +346,32 @@ Comparator frozen by coarse steps in the loop run
    loop bench also fails a run in which any decision has not resolved half
    a period after its clock edge.
 
+Loop locked in an fs/4 limit cycle at ss_cold
+   With the input transconductor's degeneration lengthened from L=42 to
+   L=46 (8% less gm, to centre full scale over the corners), the loop at
+   ss_cold did not settle. From the tone's onset a2 grew by 30 to 60 mV a
+   cycle to 0.49 V, the decisions locked into a ++-- pattern, and the run
+   ended with the states at 245% of the OTA's linear span and a notch of
+   -15.6 dB (loop bench, schematic). The same deck with L=42 settled at 69%
+   of the span with a 25.5 dB notch. Short runs of 60 cycles on the L=46
+   deck showed that the lock follows the tone's abrupt onset. A tone ramped
+   in over 30 cycles settled, while a tone 4 dB smaller that starts at full
+   amplitude also locked, and Q code 3 in place of 2 in resonator 1
+   settled. The loop therefore has a second, overloaded state at ss_cold,
+   where the OTA's linear span is smallest (200 mV against 270 mV at tt),
+   and a step onset of the -6 dBFS tone can reach it. L=46 was taken back.
+   The margin against this lock is not measured, and it stays an open item
+   (a reset of the resonators on a long run of equal decisions, a wider OTA
+   span at ss_cold, or a lower out-of-band gain would each widen it).
+
+Resonator operating point at ss_cold with mismatch
+   Six of 20 mismatch samples at ss_cold defeated gmin and source stepping,
+   and ngspice fell back to a transient operating point, which the fixture
+   refused. The fixture now starts from the bias cell's running state and
+   takes a transient operating point only when the references run and
+   every resonator node pair sits within 0.15 V of vcm and within 50 mV of
+   balance.
+
 Stability deck with a fallen-back operating point
    At tt the stability deck's operating point fell back to a transient one,
    which froze the 1 kF loop-opening capacitors at arbitrary voltages and

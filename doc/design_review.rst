@@ -98,9 +98,9 @@ or signoff run that covers the case, or says that nothing covers it yet.
        ``model/loop.py`` (D = 1, 16,384 samples, -6 dBFS, three tone phases)
        gave 63.0 to 63.8 dB SQNR at 45% duty and 63.1 to 64.5 dB at 55%,
        against 62.6 to 67.1 dB at 50%, with peak states 10 to 20% higher.
-       The transistor loop has not been run at a duty limit, and no input
-       duty range is specified yet.
-     - listed in ``signoff/pending``
+       The input duty range is now 45 to 55%, and the transistor loop runs
+       at both limits at ss_cold (finding V8).
+     - duty bench, rows duty_notch, duty_headroom and duty_tone
    * - C3
      - The planned G, C and linear range cannot fit 5 mW.
      - serious
@@ -116,3 +116,115 @@ or signoff run that covers the case, or says that nothing covers it yet.
        all reference currents, and the reference amplifier's loop is in the
        stability bench.
      - startup and stability benches
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was then reviewed by reading its cells,
+levels, benches and code and by short runs of single benches. Findings V1 to
+V10 came from that review and W1 to W3 from a second reading of the plan's
+changes. The last column names the bench or row that now covers each case.
+Figures are from the schematic, after trim, from the runs named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Resonator 1 was trimmed without the coupling transconductor's input,
+       so the loop ran it about 10% low.
+     - serious
+     - Every resonator fixture is the modulator's own netlist with the loop
+       held open at the DAC inputs. The coupling transconductor is its own
+       low-capacitance cell (22 fF per side), node A2 carries a copy of its
+       input and each node A the other's transconductor outputs, and the
+       capacitor array was re-centred on the measured spread.
+     - trim, resonator_q and psrr benches, rows f0, q and q_ringdown
+   * - V2
+     - Supply rejection was measured only with every DAC split.
+     - serious
+     - psrr_db is the worst over five states (all split, RZ pair steered
+       either way, HRZ pair steered either way), each with its DC current
+       balanced by the bench. The steered DAC was made insensitive to vdd
+       (W1).
+     - psrr bench, rows psrr and psrr_stretch
+   * - V3
+     - The start-up bench under-loaded nbias and dbias.
+     - moderate
+     - The startup bench runs the whole modulator with every consumer found
+       by net. dbias, nbias and vcm filters are bypassed while the
+       precharge timer runs.
+     - startup bench, row startup
+   * - V4
+     - The eld bench's clock was lighter than the loop's and its driver
+       rails had not settled.
+     - moderate
+     - The eld bench is the top level cut only at the quantizer input and
+       the DAC outputs, and measures after 310 ns.
+     - eld bench, row eld
+   * - V5
+     - Loop delay and race margin gated nothing, and the delay was timed
+       from the comparator clock.
+     - moderate
+     - An aperture sweep finds the effective sampling instant at every
+       corner and temperature end.
+     - eld bench, project rows loop_delay and race_margin
+   * - V6
+     - Coarse steps froze the comparator's regeneration in the loop run.
+     - moderate
+     - Breakpoints 60 ps apart fill every regeneration window, and a run in
+       which a decision has not resolved half a period after its clock edge
+       fails.
+     - loop bench at every corner
+   * - V7
+     - The DAC switches broke before they made.
+     - moderate
+     - Each switch pair is driven by a cross-coupled latch, with dummy
+       switches against feedthrough.
+     - dac bench (tail_dip_mv, overshoot_pct, charge_error_pct)
+   * - V8
+     - Clock duty had no range.
+     - moderate
+     - The input duty is specified from 45 to 55%, and the loop runs at both
+       limits at ss_cold.
+     - duty bench, rows duty_notch, duty_headroom and duty_tone
+   * - V9
+     - The README's main command failed without saying why and left out
+       its needs.
+     - moderate
+     - ``make loop`` prints where the full printout is. The README states
+       why it exits non-zero and what it needs.
+     - README, Getting started
+   * - V10
+     - The model's tests left most of the loop untested.
+     - moderate
+     - Not done yet. It belongs to the behavioural model's work.
+     - listed in ``signoff/pending`` (model)
+   * - W1
+     - The steered DAC's supply-sensitivity bound was 28% too loose.
+     - serious
+     - The DAC's driver rail and tail bias are filtered inside the cell, so
+       the steered k4h DAC stays under 0.7% per volt.
+     - dac bench, project row dac_supply
+   * - W2
+     - The duty range breaks the headroom row at ss_cold.
+     - serious
+     - Not resolved. No duty-cycle corrector was built, and the swing at
+       ss_cold and 50% duty is about 69% of the OTA's linear span, above
+       the 61% that the duty range needs. The loop runs at both duty limits
+       at ss_cold, and the rows that miss stand in ``signoff/pending`` with
+       their figures.
+     - duty bench, rows duty_notch, duty_headroom and duty_tone
+   * - W3
+     - A 6-bit array could not cover the spread with unequal node A loads.
+     - moderate
+     - Node A loads are equal within 0.6 to 0.9% of f0, and the array leaves
+       5.6 to 5.8% beyond the trimmed codes at ss_cold and ff_hot, with
+       steps of at most 1.4%.
+     - trim bench, row f0

@@ -29,10 +29,12 @@ SWEEP_SPAN = (-20e-12, 200e-12)
 BREAK_SPACING = 40e-12
 BREAK_WINDOW = (-0.1e-9, 0.6e-9)
 
-# settling of the driver rails, then the measured decisions
-MEASURED_FIRST = SWEEP_FIRST + SWEEP_CYCLES + 2
+# settling of the driver rails, then the measured decisions; the DAC's two-section
+# driver rail settles to 2 mV about 800 ns after the clock starts at ss_cold
+SETTLING_CYCLES = 60
+MEASURED_FIRST = SWEEP_FIRST + SWEEP_CYCLES + SETTLING_CYCLES
 MEASURED_CYCLES = 4
-SETTLE_SECONDS = 300e-9
+SETTLE_SECONDS = 900e-9
 PRE_CYCLES = 3
 
 DECISION_VOLTS = 5e-3

@@ -120,29 +120,48 @@ _NODESETS = {}
 NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+# operating-point checks; a transient operating point is taken only when it lands here
+RUNNING = {"xbias.degen": 0.037, "xbias.forced": 0.6}
+STATE_NODES = ("a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n")
+CM_ERROR = 0.15
+DIFFERENTIAL_ERROR = 0.05
+
+
 def nodesets(corner: Corner) -> str:
     """.nodeset lines from one operating point of the open modulator, all DACs split.
 
-    The bias cell's start-up makes the plain operating point slow to find
-    (gmin stepping fails and source stepping takes seconds), so every later
-    analysis starts from this solution.
+    The bias cell's start-up makes the plain operating point slow to find, so
+    every later analysis starts from this solution. At ss_cold some mismatch
+    samples defeat gmin and source stepping and ngspice falls back to a
+    transient operating point, which is used only when the references run
+    and every resonator node sits at vcm with its pair balanced.
     """
     key = str(corner.workdir)
     if key not in _NODESETS:
+        from .stability_bench import BIAS_NODESETS
         workdir = corner.workdir / "fixture"
-        deck = fixture(corner) + "\n" + "\n".join(
+        guide = "\n".join(f".nodeset v({node})={value}" for node, value in BIAS_NODESETS.items())
+        deck = fixture(corner) + "\n" + guide + "\n" + "\n".join(
             [".control", "set num_threads=1", "op", "print all > nodes.txt", ".endc", ".end"]) + "\n"
-        text = ngspice.run(deck, workdir, "operating_point")
-        if "transient op" in text.lower():
+        text = ngspice.run(deck, workdir, "operating_point").lower()
+        if "transient op started" in text and "transient op finished successfully" not in text:
             raise ngspice.SimulationError("the open modulator's operating point did not converge")
-        lines = []
+        nodes = {}
         for line in (workdir / "nodes.txt").read_text().splitlines():
             m = NODE_LINE.match(line)
             if m and "#" not in m.group(1) and not m.group(1).startswith(("i(", "@")):
-                lines.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
-        if len(lines) < 50:
+                nodes[m.group(1).lower()] = float(m.group(2))
+        if len(nodes) < 50:
             raise ngspice.SimulationError("the open modulator's operating point holds too few nodes")
-        _NODESETS[key] = "\n".join(lines)
+        for node, floor in RUNNING.items():
+            if not nodes.get(node, 0) > floor:
+                raise ngspice.SimulationError(f"{node} is {nodes.get(node)} V at the operating point")
+        for p, n in zip(STATE_NODES[::2], STATE_NODES[1::2]):
+            if abs((nodes[p] + nodes[n]) / 2 - nodes["vcm"]) > CM_ERROR or \
+                    abs(nodes[p] - nodes[n]) > DIFFERENTIAL_ERROR:
+                raise ngspice.SimulationError(f"{p}, {n} at {nodes[p]:.3f}, {nodes[n]:.3f} V, "
+                                              f"off vcm {nodes['vcm']:.3f} V or unbalanced")
+        _NODESETS[key] = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items())
     return _NODESETS[key]
 
 

@@ -49,8 +49,9 @@ def startup_deck(corner: Corner, ramp: str) -> tuple:
 
     Every path to ground in an nbias consumer runs through a tail or mirror gated
     by nbias, so its ground current is its bias current. The DACs are measured at
-    their outputs instead, because their switch drivers also sink to ground, and a
-    latch left balanced by the static clock makes the drivers conduct.
+    their outputs instead, because their switch drivers also sink to ground. Each
+    DAC holds a +1 decision, because a latch left balanced by the static clock
+    would leave its switches half on.
     """
     vdd = corner.vdd
     top = Netlist.read()
@@ -71,6 +72,11 @@ def startup_deck(corner: Corner, ramp: str) -> tuple:
                 else:
                     lines.append(f"{meter} {outer} {inner} dc 0")
                 meters[net].append(meter)
+
+    # the latches can stay balanced with the clock held, so every DAC gets a held decision
+    for element in top.instances_of("dac"):
+        top.cut(element.name, "d", "vdd", ports)
+        top.cut(element.name, "db", "vss", ports)
 
     codes = code_pins(top.pins)
     sources = []
