@@ -372,6 +372,26 @@ Resonator operating point at ss_cold with mismatch
    every resonator node pair sits within 0.15 V of vcm and within 50 mV of
    balance.
 
+DAC reference held back by the DAC units' filters
+   The DAC cell's two-section tail-bias filter put 41 pF on dbias in all
+   (1 pF a unit), which the 4 uA dref diode and the 100 kohm Rdf charged in
+   about 7 us. On the startup bench with every consumer the DAC current
+   stayed near zero for 4 us after a 10 ns ramp and settled at 8.6 us at
+   ff_hot, and at ss_cold it had reached 14 uA of 144 uA after 15 us. Rdf is
+   now 9 kohm, because the units' own capacitors make the low-pass pole
+   with it. dref is fed by four copies of the reference current into four
+   unit diodes, and a pfet adds about 15 uA into dref while the precharge
+   timer runs. The startup bench gives 2.0, 2.8 and 1.5 us at tt, ss_cold
+   and ff_hot (worse ramp, schematic), and the steered k4h DAC's supply
+   sensitivity is 0.20, 0.42 and 0.51 %/V (dac bench).
+
+DAC driver rails slow to settle in the eld bench
+   With the two-section driver rail of the DAC cell the eld bench found a
+   rail 2.2 to 6.4 mV from its settled value at tt and ss_cold after 340 ns,
+   and refused the run. The rail's slow mode is about 180 ns. The bench now
+   lets 60 periods pass after the aperture sweep, and measures after about
+   0.9 us.
+
 Stability deck with a fallen-back operating point
    At tt the stability deck's operating point fell back to a transient one,
    which froze the 1 kF loop-opening capacitors at arbitrary voltages and
@@ -474,3 +494,10 @@ loads and input pairs, since the tails sit on the degeneration's midpoint.
 The input transconductor gives 14 to 15%, resonator 1's DACs 14 to 15% and
 its qneg cell 10%. The OTA's HD3 of 37.9 dB at ss_cold is the largest
 distortion figure and must be confirmed in the behavioural model.
+
+The budget takes the tone as 0.25 V peak. The loop bench reads full scale
+as 0.43 V at ss_cold and 0.47 V at tt (schematic, after trim), so a tone at
+-6 dBFS of the modulator's own full scale is 1.3 dB smaller at ss_cold and
+0.5 dB smaller at tt, and the margins there shrink to about 5.3 and 5.9 dB.
+The thermal term is an estimate from .noise on the open modulator with its
+DACs split, not a simulation of the running loop.

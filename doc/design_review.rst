@@ -32,8 +32,9 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - serious
      - The DAC unit current is a fraction of vdd across a res_high_po resistor,
        the kit type of the input transconductor's degeneration.
-     - loop bench prints ``fullscale_v`` at every corner: 0.510, 0.501 and
-       0.502 V at tt, ss_cold and ff_hot (schematic, after trim)
+     - loop bench prints ``fullscale_v`` at every corner: 0.473, 0.430 and
+       0.502 V at tt, ss_cold and ff_hot (schematic, after trim). ss_cold is
+       1.3 dB low and listed in ``signoff/pending``
    * - R3
      - With unit coupling, resonator 2 swings about three times as far as
        resonator 1.
@@ -41,14 +42,15 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - The coupling transconductor and k2r, k2h are scaled together so that
        both resonators peak alike. The bitstream is unchanged.
      - loop bench prints the peak of every state at every corner. The worst
-       state is 50.4, 69.4 and 43.3% of the OTA linear span at tt, ss_cold
+       state is 53.6, 73.0 and 48.5% of the OTA linear span at tt, ss_cold
        and ff_hot (schematic, after trim)
    * - R4
      - A noise aim of 30 nV/rtHz cannot coexist with the state swing.
      - serious
      - G and C were raised in the plan, then halved again for power (C3). The
        input noise is an estimate from .noise.
-     - not covered yet: the model and its .noise estimate are not built
+     - noise bench prints resonator 1's input noise from .noise at every
+       corner, labelled an estimate; the model that uses it is not built
    * - R5
      - A low native Q cannot reach the Q window with a 3-bit code.
      - serious
@@ -76,7 +78,8 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - moderate
      - The gate's clock input must beat the latch's clock-to-output. The eld
        bench prints that margin.
-     - eld bench prints ``margin_ns`` at both temperatures of every corner
+     - eld bench on the top level's loads, project row race_margin at both
+       temperatures of every corner
    * - R9
      - The agreement row has little room for model error.
      - moderate
@@ -105,8 +108,8 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - The planned G, C and linear range cannot fit 5 mW.
      - serious
      - G and C are halved (0.4 mS, 2.5 pF), with the input and coupling
-       transconductors and the DAC currents. The whole modulator draws
-       4.06 mW at tt (loop bench, schematic), above the 3.5 mW aim and
+       transconductors and the DAC currents. The whole modulator's power at
+       tt is in the README (loop bench, schematic), above the 3.5 mW aim and
        within the 5 mW row.
      - loop bench ``power_mw`` at tt
    * - C4
@@ -216,7 +219,7 @@ README.
      - The duty range breaks the headroom row at ss_cold.
      - serious
      - Not resolved. No duty-cycle corrector was built, and the swing at
-       ss_cold and 50% duty is about 69% of the OTA's linear span, above
+       ss_cold and 50% duty is about 73% of the OTA's linear span, above
        the 61% that the duty range needs. The loop runs at both duty limits
        at ss_cold, and the rows that miss stand in ``signoff/pending`` with
        their figures.

@@ -50,8 +50,8 @@ def startup_deck(corner: Corner, ramp: str) -> tuple:
     Every path to ground in an nbias consumer runs through a tail or mirror gated
     by nbias, so its ground current is its bias current. The DACs are measured at
     their outputs instead, because their switch drivers also sink to ground. Each
-    DAC holds a +1 decision, because a latch left balanced by the static clock
-    would leave its switches half on.
+    DAC holds a +1 decision, so no DAC's state hangs on a latch that the static
+    clock may leave balanced.
     """
     vdd = corner.vdd
     top = Netlist.read()

@@ -1,63 +1,99 @@
 # slate-bandpass
 
-slate-bandpass is a continuous-time fourth-order bandpass delta-sigma modulator in SKY130 for the IF of a low-power radio receiver. It digitizes a 25 MHz IF into a one-bit stream at 100 MHz (fs/4 centre, OSR 50), for 50 dB SNDR in the 1 MHz band from 24.5 to 25.5 MHz. It runs from 1.7 to 1.9 V over -40 to 85 C.
+slate-bandpass is a continuous-time fourth-order bandpass delta-sigma modulator in SKY130 for the IF of a low-power radio receiver. It digitizes a 25 MHz IF into a one-bit stream at 100 MHz (fs/4 centre, OSR 50), for 50 dB SNDR in the 1 MHz band from 24.5 to 25.5 MHz. It runs from 1.7 to 1.9 V over -40 to 85 C, with an input clock duty of 45 to 55%.
 
 The loop is the fs/4 structure derived from a second-order lowpass prototype by replacing z^-1 with -z^-2, so both noise-transfer zero pairs sit at fs/4. Two gm-C resonators in cascade are closed by four current DACs. An RZ and an HRZ DAC feed node A of each resonator, with the pulses placed exactly one clock period after the comparator samples, so the four DAC weights reproduce the prototype exactly. Each resonator has a 6-bit capacitor code for its centre frequency and a 3-bit code for its Q.
 
 ```
-            +-------+      +-------------+      +-------+      +-------------+      +-----------+
- inp/inn -->|  gm   |----->| resonator 1 |--A-->|  gm   |----->| resonator 2 |--A-->| quantizer |--> out/outb
-            | input |  A   | ota ota qneg|      | x4    |  A   | ota ota qneg|      | StrongARM |
-            +-------+      | cap  cap    |      +-------+      | cap  cap    |      | master    |
-                           +-------------+                     +-------------+      | slave     |
-                              ^        ^                          ^        ^        +-----------+
-                              |        |                          |        |          |     |
-                          k4r (RZ)  k4h (HRZ)                 k2r (RZ)  k2h (HRZ) <----+ rz  + hz
-                           7 units   17 units                  3 units   14 units
+            +-------+      +-------------+      +---------+      +-------------+      +-----------+
+ inp/inn -->|  gm   |----->| resonator 1 |--A-->| coupler |----->| resonator 2 |--A-->| quantizer |--> out/outb
+            | input |  A   | ota ota qneg|      |         |  A   | ota ota qneg|      | StrongARM |
+            +-------+      | cap  cap    |      +---------+      | cap  cap    |      | master    |
+                           +-------------+                       +-------------+      | slave     |
+                              ^        ^                            ^        ^        +-----------+
+                              |        |                            |        |          |     |
+                          k4r (RZ)  k4h (HRZ)                   k2r (RZ)  k2h (HRZ) <----+ rz  + hz
+                           7 units   17 units                    3 units   14 units
  clk --> clkgen (clk, clkb, comparator clock through a replica of the latch-to-DAC delay)
  bias: constant-gm reference (nbias), DAC reference (dbias, vdd fraction over res_high_po), vcm
 ```
 
+Each node A also carries unbiased copies of the other node A's transconductor ports (node A2 a biased copy of the coupler's input), so both resonators see the same load and trim to the same codes.
+
 ## Results
 
-Every figure below is from the schematic in ngspice, after trim except the untrimmed f0, from the run named beside it. "loop tt" is `signoff sim signoff/bandpass.toml loop --corner tt`, and likewise for the other benches and corners. The behavioural model and the drawn layout do not exist yet, so no figure comes from either.
+Every figure below is from the schematic in ngspice, after trim except the untrimmed f0. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone run of `.ci/run` on this revision, which ran `signoff run signoff/bandpass.toml` whole, except the two noise rows, which come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same revision because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
 
-| figure | tt | ss_cold | ff_hot | limit | run |
+| figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| notch at fs/4, 360 cycles at -6 dBFS (dB) | 20.9 | 23.1 | 24.3 | at least 15 | loop |
-| tone level for a -6 dBFS input (dBFS) | -6.20 | -6.03 | -6.06 | | loop |
-| full scale (V peak differential) | 0.510 | 0.501 | 0.502 | 0.5 within 1 dB | loop |
-| peak state over the OTA linear range (%) | 50.4 | 69.4 | 43.3 | at most 80 | loop |
-| power (mW) | 4.09 | 2.75 | 5.89 | at most 5 at tt | loop |
-| f0 error after trim, worst resonator (%) | 0.43 | 0.39 | 0.27 | at most 1 | trim |
-| untrimmed f0 at mid code, worst resonator (%) | -7.7 | -26.6 | +24.4 | reported | trim |
-| Q at the trimmed code, lowest resonator | 66.0 | 56.8 | 55.0 | 25 to 250 | resonator_q |
-| ringing decay over 360 cycles, least (dB) | 14.4 | 29.6 | 19.9 | at least 3 | resonator_q |
-| supply rejection, worst of 20 mismatch samples (dB) | 50.7 | 43.5 | 50.9 | at least 34 | psrr |
-| excess loop delay, worse of -40 and 85 C (ns) | 0.135 | 0.203 | 0.097 | at most 1.0 | eld |
-| CMFB and reference loop phase margin, least (deg) | 61.2 | 67.2 | 56.9 | at least 45 | stability |
-| reference settling after a supply ramp (us) | 2.83 | 3.45 | 2.27 | at most 5 | startup |
+| noise-shaping notch at fs/4, 360 cycles at -6 dBFS (dB) | 25.2 | 26.8 | 21.3 | at least 15 | loop |
+| tone level for a -6 dBFS input (dBFS) | -5.54 | -4.71 | -6.06 | | loop |
+| full scale (V peak differential) | 0.473 | 0.430 | 0.502 | 0.5 within 1 dB (aim) | loop |
+| peak state over the OTA linear span (%) | 53.6 | 73.0 | 48.5 | at most 80 | loop |
+| power (mW) | 4.38 | 2.96 | 6.29 | at most 5 at tt | loop |
+| f0 error after trim, worst resonator (%) | 0.37 | 0.22 | 0.34 | at most 1 | trim |
+| untrimmed f0 at mid code, worst resonator (%) | -7.4 | -27.0 | +20.8 | reported | trim |
+| Q at the trimmed code, lowest resonator | 60 | 60 | 56 | 25 to 250 | resonator_q |
+| ringing decay over 360 cycles, least (dB) | 27.9 | 20.7 | 22.8 | at least 3 | resonator_q |
+| supply rejection, worst of 5 DAC states and 20 mismatch samples (dB) | 47.2 | 40.7 | 41.2 | at least 34 (stretch 46) | psrr |
+| steered k4h DAC current against vdd at 25 MHz (%/V) | 0.20 | 0.42 | 0.51 | at most 0.7 (project) | dac |
+| excess loop delay, worse of -40 and 85 C (ns) | 0.298 | 0.417 | 0.261 | at most 1.0 | eld |
+| loop delay from the sampling instant, distance from 10 ns (ns) | 0.156 | 0.178 | 0.164 | at most 0.2 (project) | eld |
+| DAC window race margin, least (ns) | 0.282 | 0.382 | 0.226 | above 0 (project) | eld |
+| CMFB and reference loop phase margin, least (deg) | 56.2 | 59.6 | 50.2 | at least 45 | stability |
+| reference settling after a supply ramp (us) | 1.99 | 2.76 | 1.50 | at most 5 | startup |
+| resonator 1 input noise at 25 MHz, an estimate from .noise (nV/rtHz) | 238 | 218 | 246 | | noise |
+| thermal SNR of a 0.25 V tone in 1 MHz, from the same estimate (dB) | 57.4 | 58.2 | 57.1 | | noise |
 
-The SNDR row (model, 65,536 samples) and the model's agreement with the transistor loop wait for the behavioural model. The supply-rejection row is held to the schematic until resonator 1 is drawn and extracted. Items not met or not built are listed in `signoff/pending`.
+At the duty limits the loop runs at ss_cold only (duty bench, same run):
 
-The loop bench at tt, which trims both resonators and then runs the 360-cycle transistor modulator, took 487 s of CPU time and at most 292 MB of memory (`/usr/bin/time -v` around `signoff sim signoff/bandpass.toml loop --corner tt`, on an otherwise idle machine). The transient runs with gear integration and a 0.2 ns maximum step.
+| figure | 45% duty | 55% duty | limit |
+|---|---|---|---|
+| notch at fs/4 (dB) | 24.6 | 21.5 | at least 15 |
+| peak state over the OTA linear span (%) | 87.5 | 77.9 | at most 80 |
+| tone against its duty-corrected level (dB) | 1.34 | 1.42 | at most 1 |
+
+The SNDR row (model, 65,536 samples) and the model's agreement with the transistor loop wait for the behavioural model. The supply-rejection row is held to the schematic until resonator 1 is drawn and extracted. Items not met or not built are listed in `signoff/pending` with their figures.
+
+The whole run took 56 minutes on 8 cores, with other simulations sharing the machine, against a 30-minute aim. The loop bench at tt takes about 12 CPU minutes (trim, then 11 minutes of transient), over its 10-minute aim: the DAC cell's latch drivers and filters made every step dearer, and the breakpoints that bound the step while the comparator regenerates add about a fifth. Both are listed in `signoff/pending`.
+
+A 10 mV supply tone at 25.1 MHz was run once at tt outside CI (`signoff sim signoff/bandpass.toml loop --corner tt --at supply_tone=0.01`). No spur was resolved in the 300-sample record: the bins on either side of the tone's main lobe moved by under 2.5 dB, while the bins further out moved by up to 8 dB and the notch read 22.0 dB against 25.2 dB without the tone. A spur about 75 dB under the tone, as the supply rejection at tt predicts, is below what this record can show.
 
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice, xschem and signoff installed), one command runs the modulator at the typical corner and prints its figures, and the other passes the tests:
+The project needs Python 3.10 or later (3.11 is used), numpy 2.0 or later, scipy and pytest, ngspice 45, xschem, SKY130 (sky130A under `$PDK_ROOT`, default /opt/pdk) and the `signoff` command. On a fresh machine of the project's kind, one command runs the modulator at the typical corner and prints its figures, and the other passes the tests:
 
 ```
 make setup loop
 make setup test
 ```
 
-`make setup` installs the Python packages that the model and the benches import (numpy, scipy, matplotlib, pytest). CI (`.ci/run`) also installs the Debian packages it uses, netlists every cell, runs `make setup test`, prints `signoff/pending`, and runs `signoff run signoff/bandpass.toml` whole.
+`make setup` installs the Python packages that the benches import. `make loop` trims both resonators, runs the whole transistor modulator for 360 cycles and prints the figures and the path of the bench's full printout. It exits non-zero for now, because the loop bench prints no `stf_error_db` until the behavioural model reproduces its record, and signoff counts the agreement row's missing figure as a failure. Every other row of the run is printed with its verdict.
+
+CI (`.ci/run`) also installs the Debian packages it uses, netlists every cell, runs `make setup test`, prints `signoff/pending`, and runs `signoff run signoff/bandpass.toml` whole.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs but does not contain. It runs the benches at the three corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.7 V and -40 C with resistors and capacitors high, ff_hot at 1.9 V and 85 C with both low), with fixed-seed mismatch where a row asks for it, and holds each figure to its row. Only its last line SIGNOFF PASS is a signed-off verdict. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not a sign-off.
 
-One bench at one corner runs as `make sim BENCH=trim CORNER=ss_cold`.
+One bench at one corner runs as `make sim BENCH=trim CORNER=ss_cold`. `make crossed` runs each block's shortest bench at the crossed corners of `corners/crossed.toml` (fast nmos at 1.7 V and 85 C, slow at 1.9 V and -40 C, slow nmos with low passives, fast nmos with high passives, sf and fs). It is not part of CI, and its last results are in the design notes.
+
+## Benches
+
+Every bench's fixture is the modulator's own netlist (`spice/slate_bandpass.sp`, read by `model/toplevel.py`), cut only at the nets that the bench drives or measures.
+
+| bench | kind | fixture | figures |
+|---|---|---|---|
+| loop | command | the whole modulator, 360 cycles at -6 dBFS and 25.333 MHz from a 200 ohm source, after trimming both resonators | notch_db, tone_dbfs, fullscale_v, headroom_pct, power_mw |
+| duty | command | as loop, with the input clock at 45 and 55% duty | the same, and tone_shift_error_db |
+| trim | command | loop held open at the DAC inputs, .ac over the whole code range | f0_error_pct, f0_untrimmed_pct, Q code steps |
+| resonator_q | command | as trim, then a kick through one RZ DAC and 360 cycles of ringing | q, decay_db |
+| psrr | command | as trim, worst of five DAC states with their DC current balanced | psrr_db |
+| dac | command | as trim, one DAC steered, plus a transient through the real clock path | supply_pct_per_v, overshoot_pct, tail_dip_mv, charge_error_pct |
+| noise | command | as trim, .noise of resonator 1, and transfer curves of the three transconductors | input_noise_nv, thermal_snr_db, hd3_*_db |
+| eld | command | cut at the quantizer input and the DAC outputs, aperture sweep, at -40 and 85 C | eld_ns, loop_delay_error_ns, margin_ns |
+| stability | command | every CMFB loop of both resonators and the DAC reference loop | pm_deg |
+| startup | command | the whole modulator with its supply ramping in 10 ns and in 20 us | settle_us |
 
 ## Pins
 
@@ -65,7 +101,7 @@ One bench at one corner runs as `make sim BENCH=trim CORNER=ss_cold`.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | IF input, 0.9 V common mode, 0.5 V peak differential full scale |
-| clk | input | 100 MHz clock, rail to rail |
+| clk | input | 100 MHz clock, rail to rail, 45 to 55% duty |
 | q1_0 to q1_2, q2_0 to q2_2 | input | Q codes of resonators 1 and 2 |
 | f1_0 to f1_5, f2_0 to f2_5 | input | capacitor codes of resonators 1 and 2 |
 | out, outb | output | bitstream, high for +1, valid while clk is low |
@@ -76,8 +112,8 @@ One bench at one corner runs as `make sim BENCH=trim CORNER=ss_cold`.
 |---|---|
 | cells/ | xschem schematics of the leaf cells |
 | spice/ | resonator, quantizer and the top level slate_bandpass |
-| benches/ | ngspice decks (eld, stability, startup) |
-| model/ | spectrum and SNDR code, trim search, command benches, behavioural loop |
+| model/ | command-bench drivers, the top-level reader, spectrum and SNDR code, trim search, and `loop.py`, a normalised behavioural loop (ideal resonators, exact DAC pulses, duty and delay) used for the review cases; it is not yet the error and noise model |
+| corners/ | the crossed corners, run by `make crossed` outside CI |
 | signoff/ | configuration, the locked limits, open items |
 | tests/ | pytest tests, planted faults |
 | doc/ | design review table and design notes |
