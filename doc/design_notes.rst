@@ -333,6 +333,9 @@ Ringing shortened by gear integration
    0.1 ns steps is small but grows fast with the step. They now use
    trapezoidal integration at 0.25 ns steps and KLU, which gives the same
    decay within 0.01 dB at tt in half the CPU time.
+   At 0.5 ns steps the decay of resonator 2 at ss_cold is 20.68 dB against
+   20.69 dB at 0.25 ns (1 ns steps give 20.60 dB), for half the CPU time
+   again (48 s against 94 s a ring), so the bench now steps at 0.5 ns.
 
 Comparator frozen by coarse steps in the loop run
    At 0.2 ns steps gear integration damps the StrongARM's growing mode, so
@@ -448,6 +451,26 @@ Stability operating point at ss_cold on the top level
    0.15 V of vcm, and it passes every node voltage to the .ac runs as
    .nodeset lines. The least phase margins are 60.5 degrees at tt,
    66.4 degrees at ss_cold and 56.2 degrees at ff_hot, all on node B.
+
+Steered DAC states solved by a transient operating point
+   The psrr and dac benches started every DAC state from the all-split
+   operating point's .nodeset lines, which held each DAC's latch drivers in
+   their split state. In a steered state direct iteration, gmin stepping and
+   source stepping then failed, and ngspice fell back to a transient
+   operating point for up to eight of the ten .ac runs of a psrr sample, at
+   about 35 s each. That point was not checked, and it depended on the path
+   to it: at ss_cold sample 15 resonator 1's signal gain with the RZ DACs
+   steered read 3.28 V/V from one transient operating point and 3.82 V/V
+   from direct iteration. The DAC instances' nodes are now left out of the
+   nodesets, direct iteration may take 500 steps, and each state's
+   operating point is checked like the fixture's (references running, every
+   state pair within 0.15 V of vcm and 50 mV of balance). A psrr sample at
+   ss_cold takes 50 to 85 s against 150 to 390 s. Over the 20 samples at
+   ss_cold the worst figure is unchanged (40.66 dB, sample 18); samples 4,
+   7, 10 and 19 moved by 1.0 to 2.6 dB (psrr bench, schematic). The dac
+   bench now fails a steered operating point that is not found by direct
+   iteration, and gives 0.419 %/V at ss_cold as before, in 105 s against
+   566 s.
 
 SNDR budget
 -----------

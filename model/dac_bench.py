@@ -28,6 +28,9 @@ UNDER_TEST = "xd4h"
 EDGE_POLARITY = 1
 EDGE_GUARD = 0.3e-9
 SETTLED = 1.2e-9
+# a steered DAC's latch flips from its split state, which can take direct iteration
+# past its default 100 steps
+ITERATIONS = ".option itl1=500"
 
 
 def net_of(element, port: str, ports: dict) -> str:
@@ -117,19 +120,31 @@ def operating_point(corner: Corner, dut: str, polarity: int) -> dict:
     """Sink currents of the steered DACs at the held-open operating point."""
     lines, steered = fixture(corner, dut, polarity, clocked=False)
     names = [m for name in steered for m in meter_names(name)]
-    control = [".control", "set num_threads=1", "op",
+    control = [ITERATIONS, ".control", "set num_threads=1", "op",
                "print " + " ".join(f"i(v{m})" for m in names) + " > currents.txt",
                ".endc", ".end"]
-    nodes = loop_nodesets(corner).replace("v(xdut.", "v(")
+    nodes = free_dacs(corner)
     deck = "\n".join(lines + [nodes] + control) + "\n"
     workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
-    ngspice.run(deck, workdir, "operating_point")
+    direct(ngspice.run(deck, workdir, "operating_point"))
     values = read_prints(workdir / "currents.txt")
     currents = {}
     for name in steered:
         p, n = meter_names(name)
         currents[name] = (values[f"i(v{p})"], values[f"i(v{n})"])
     return currents
+
+
+def direct(log: str) -> None:
+    """A steered state's operating point must come from direct iteration, not a transient."""
+    if "transient op started" in log.lower():
+        raise ngspice.SimulationError("the operating point fell back to a transient one")
+
+
+def free_dacs(corner: Corner) -> str:
+    """The open modulator's operating point without the DACs' nodes, whose latches the bench sets."""
+    dacs = [e.name for e in Netlist.read().instances_of("dac")]
+    return loop_nodesets(corner, leave_out=dacs).replace("v(xdut.", "v(")
 
 
 def read_prints(path) -> dict:
@@ -151,17 +166,17 @@ def supply_sensitivity(corner: Corner, dut: str, polarity: int, currents: dict) 
     lines, steered = fixture(corner, dut, polarity, clocked=False)
     lines += balance_lines(corner, dut, steered, currents, 1.0)
     p, n = meter_names(dut)
-    control = [".control", "set num_threads=1", "op",
+    control = [ITERATIONS, ".control", "set num_threads=1", "op",
                f"let steady = i(v{p}) - i(v{n})",
                "wrdata steady.txt steady",
                f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
                f"let ripple = i(v{p}) - i(v{n})",
                "wrdata ripple.txt ripple",
                ".endc", ".end"]
-    nodes = loop_nodesets(corner).replace("v(xdut.", "v(")
+    nodes = free_dacs(corner)
     deck = "\n".join(lines + [nodes] + control) + "\n"
     workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
-    ngspice.run(deck, workdir, "supply")
+    direct(ngspice.run(deck, workdir, "supply"))
     steady = ngspice.read_table(workdir / "steady.txt", 2)[0, 1]
     table = ngspice.read_table(workdir / "ripple.txt", 3)
     return steady, complex(table[0, 1], table[0, 2])
@@ -201,9 +216,9 @@ def edges_deck(corner: Corner, dut: str, polarity: int, currents: dict) -> tuple
         f"wrdata edges.txt v({window}) i(v{p}) i(v{n}) v({dut}.taila) v({dut}.tailb) v({dut}.rail) {nodes}",
         ".endc", ".end",
     ]
-    nodesets = loop_nodesets(corner).replace("v(xdut.", "v(")
+    nodesets = free_dacs(corner)
     deck = "\n".join(lines + [nodesets, "* gear, because trapezoidal integration rings on the ammeter currents",
-                               ".option method=gear"] + control) + "\n"
+                               ".option method=gear", ITERATIONS] + control) + "\n"
     return deck, window
 
 
@@ -284,7 +299,7 @@ def pulse_figures(time, enable, sink_p, sink_n, tails, vdd: float, polarity: int
 def edges(corner: Corner, dut: str, polarity: int, currents: dict) -> dict:
     deck, _ = edges_deck(corner, dut, polarity, currents)
     workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
-    ngspice.run(deck, workdir, "edges")
+    direct(ngspice.run(deck, workdir, "edges"))
     table = ngspice.read_table(workdir / "edges.txt", 16)
     time = table[:, 0]
     found = pulse_figures(time, table[:, 1], table[:, 3], table[:, 5],

@@ -5,13 +5,15 @@ import sys
 
 import numpy as np
 
-from . import ngspice, toplevel
+from . import ngspice, operating_point, toplevel
 from .ngspice import Corner
-from .resonator_bench import (MID_F, MID_Q, NODES, fixture, loop_states, nodesets,
-                              trim_resonator)
+from .resonator_bench import (DIFFERENTIAL_ERROR, MID_F, MID_Q, NODES, STATE_NODES, fixture,
+                              loop_states, nodesets, trim_resonator)
 
 F_TEST = 25e6
 FIGURE = re.compile(r"^(signal|supply)_(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+NODE = re.compile(r"^node_(\w+?)_at_(\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+CHECKED = ("vcm", *operating_point.RUNNING, *(node for pair in STATE_NODES for node in pair))
 
 
 def dac_currents(netlist: toplevel.Netlist) -> list:
@@ -41,6 +43,12 @@ def state_lines(netlist: toplevel.Netlist, state, vdd: float) -> list:
         lines += [f"let excess_{node} = 0 {' '.join(terms)}",
                   f"alter ibalance_{node} dc = $&excess_{node}"]
 
+    # each state's own operating point, checked before its .ac
+    lines.append("op")
+    for node in CHECKED:
+        tag = node.replace(".", "_")
+        lines += [f"let node_{tag} = v({node})", f'echo "node_{state.name}_at_{node} = $&node_{tag}"']
+
     p, n = NODES[1]
     for kind, signal, supply in (("signal", 0.5, 0), ("supply", 0, 1)):
         lines += [
@@ -60,15 +68,31 @@ def psrr_deck(corner: Corner, codes: dict) -> tuple:
     balance = {node: 0.0 for pair in NODES.values() for node in pair}
     deck = fixture(corner, codes=codes, balance=balance).replace(
         f"vdd vdd 0 dc {corner.vdd}", f"vdd vdd 0 dc {corner.vdd} ac 0")
-    control = [".option klu", ".control", "set num_threads=1", *dac_currents(netlist)]
+    # a steered DAC's latch flips from its split state, which can take direct
+    # iteration past its default 100 steps
+    control = [".option klu itl1=500", ".control", "set num_threads=1", *dac_currents(netlist)]
     for state in states:
         control += state_lines(netlist, state, corner.vdd)
     control += [".endc", ".end"]
-    return deck + "\n" + nodesets(corner) + "\n" + "\n".join(control) + "\n", states
+    # the DACs' latch drivers change state with the DAC, so their nodes are left free
+    dacs = [dac.name for dac in netlist.instances_of("dac")]
+    return deck + "\n" + nodesets(corner, dacs) + "\n" + "\n".join(control) + "\n", states
 
 
 def rejection(text: str, states: list) -> dict:
-    """psrr in dB for every state; a state without both gains fails."""
+    """psrr in dB for every state; a state without both gains or off its operating point fails."""
+    log = text.lower()
+    if log.count("transient op started") != log.count("transient op finished successfully"):
+        raise ngspice.SimulationError("a state's operating point did not converge")
+    for state in states:
+        nodes = {node: float(value) for name, node, value in NODE.findall(text) if name == state.name}
+        missing = [node for node in CHECKED if node not in nodes]
+        if missing:
+            raise ngspice.SimulationError(f"state {state.name} printed no operating point for {missing[0]}")
+        try:
+            operating_point.check(nodes, STATE_NODES, DIFFERENTIAL_ERROR)
+        except ngspice.SimulationError as error:
+            raise ngspice.SimulationError(f"state {state.name}: {error}") from None
     found = {}
     for kind, name, value in FIGURE.findall(text):
         found[(kind, name)] = float(value)

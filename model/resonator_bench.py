@@ -1,11 +1,10 @@
 """Resonator fixtures in their loop loads, and the .ac sweeps of the trim search."""
 
 import atexit
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice, toplevel
+from . import ngspice, operating_point, toplevel
 from .ngspice import Corner, bits_of
 from .trim import (F_CODES, Q_CODES, Response, TrimResult, peak_from_ac, pick_f,
                    refine_code, trim)
@@ -117,55 +116,31 @@ def fixture(corner: Corner, state: DacState = SPLIT, drive: str = "ac",
 
 
 _NODESETS = {}
-NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-# operating-point checks; a transient operating point is taken only when it lands here
-RUNNING = {"xbias.degen": 0.037, "xbias.forced": 0.6}
-STATE_NODES = ("a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n")
-CM_ERROR = 0.15
+STATE_NODES = (("a1p", "a1n"), ("b1p", "b1n"), ("a2p", "a2n"), ("b2p", "b2n"))
 DIFFERENTIAL_ERROR = 0.05
 
 
-def nodesets(corner: Corner) -> str:
-    """.nodeset lines from one operating point of the open modulator, all DACs split.
-
-    The bias cell's start-up makes the plain operating point slow to find, so
-    every later analysis starts from this solution. At ss_cold some mismatch
-    samples defeat gmin and source stepping and ngspice falls back to a
-    transient operating point, which is used only when the references run
-    and every resonator node sits at vcm with its pair balanced.
-    """
+def operating_nodes(corner: Corner) -> dict:
+    """One operating point of the open modulator, all DACs split, every state pair balanced."""
     key = str(corner.workdir)
     if key not in _NODESETS:
-        from .stability_bench import BIAS_NODESETS
-        workdir = corner.workdir / "fixture"
-        guide = "\n".join(f".nodeset v({node})={value}" for node, value in BIAS_NODESETS.items())
-        deck = fixture(corner) + "\n" + guide + "\n" + "\n".join(
-            [".control", "set num_threads=1", "op", "print all > nodes.txt", ".endc", ".end"]) + "\n"
-        text = ngspice.run(deck, workdir, "operating_point").lower()
-        if "transient op started" in text and "transient op finished successfully" not in text:
-            raise ngspice.SimulationError("the open modulator's operating point did not converge")
-        nodes = {}
-        for line in (workdir / "nodes.txt").read_text().splitlines():
-            m = NODE_LINE.match(line)
-            if m and "#" not in m.group(1) and not m.group(1).startswith(("i(", "@")):
-                nodes[m.group(1).lower()] = float(m.group(2))
-        if len(nodes) < 50:
-            raise ngspice.SimulationError("the open modulator's operating point holds too few nodes")
-        for node, floor in RUNNING.items():
-            if not nodes.get(node, 0) > floor:
-                raise ngspice.SimulationError(f"{node} is {nodes.get(node)} V at the operating point")
-        for p, n in zip(STATE_NODES[::2], STATE_NODES[1::2]):
-            if abs((nodes[p] + nodes[n]) / 2 - nodes["vcm"]) > CM_ERROR or \
-                    abs(nodes[p] - nodes[n]) > DIFFERENTIAL_ERROR:
-                raise ngspice.SimulationError(f"{p}, {n} at {nodes[p]:.3f}, {nodes[n]:.3f} V, "
-                                              f"off vcm {nodes['vcm']:.3f} V or unbalanced")
-        _NODESETS[key] = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items())
+        _NODESETS[key] = operating_point.solve(fixture(corner), corner.workdir / "fixture",
+                                               STATE_NODES, DIFFERENTIAL_ERROR)
     return _NODESETS[key]
 
 
-def loop_nodesets(corner: Corner, instance: str = "xdut") -> str:
+def nodesets(corner: Corner, leave_out=()) -> str:
+    """.nodeset lines from the open modulator's operating point.
+
+    The bias cell's start-up makes the plain operating point slow to find, so
+    every later analysis starts from this solution. A bench that changes the
+    state of some instances leaves their nodes out, so that a latch held the
+    other way is not pulled against its new state.
+    """
+    return operating_point.nodeset_lines(operating_nodes(corner), leave_out)
+
+
+def loop_nodesets(corner: Corner, instance: str = "xdut", leave_out=()) -> str:
     """The open modulator's operating point, renamed into the closed loop's hierarchy.
 
     The modulator's own operating point fails in ngspice, and the fallback
@@ -176,7 +151,7 @@ def loop_nodesets(corner: Corner, instance: str = "xdut") -> str:
     netlist = toplevel.Netlist.read()
     inner = netlist.nets() - set(netlist.pins)
     keep = []
-    for line in nodesets(corner).splitlines():
+    for line in nodesets(corner, leave_out).splitlines():
         name, value = line[len(".nodeset v("):].split(")=")
         top = name.split(".", 1)[0]
         if "." in name and netlist_has(netlist, top) or name in inner:

@@ -1,11 +1,11 @@
 """Stability bench: every CMFB loop of the resonators and the DAC reference loop, in the modulator."""
 
-import re
 import sys
 
 import numpy as np
 
 from . import ngspice
+from . import operating_point as op
 from .ngspice import Corner, bits_of
 from .resonator_bench import SOURCE_OHMS
 from .toplevel import ROOT, Netlist, code_pins, ports_of
@@ -20,21 +20,6 @@ REFERENCE_SWEEP = "dec 40 10 1e9"
 LOAD_GATES = ("pc", "pb")
 OPEN = 1e3
 CLOSED = 1e-30
-
-# the bias cell's start-up defeats gmin and source stepping at tt, so the operating point
-# is guided to the running state
-BIAS_NODESETS = {
-    "xbias.start": 1.78, "xbias.charged": 1.8, "xbias.charging": 0, "xbias.degen": 0.076,
-    "xbias.ngate": 0.72, "xbias.pgate": 1.02, "xbias.mirror": 1.12, "xbias.tail": 0.59,
-    "xbias.drive": 1.15, "xbias.comp": 1.15, "xbias.ref": 1.2, "xbias.forced": 1.2,
-    "xbias.sense": 1.2, "xbias.dref": 0.66, "xbias.nref": 0.72,
-    "nbias": 0.72, "dbias": 0.66, "vcm": 0.9,
-}
-# half the running values at tt, and the largest common-mode error of a node taken as settled
-RUNNING = {"xbias.degen": 0.037, "xbias.forced": 0.6}
-CM_ERROR = 0.15
-NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.#]+)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 def cmfb_loops(top: Netlist, ports: dict) -> list:
     """(resonator, ota, positive net, negative net) for every ota output in the top level."""
@@ -97,37 +82,14 @@ def fixture(corner: Corner) -> tuple:
     return "\n".join(lines) + "\n", loops
 
 
-def operating_point(corner: Corner, deck: str, workdir, loops: list) -> str:
-    """.nodeset lines for every node, from one operating point guided by the bias nodesets.
+def operating_point(deck: str, workdir, loops: list) -> str:
+    """.nodeset lines for every node, from one checked operating point.
 
-    At ss_cold the guide does not suffice and ngspice falls back to a transient
-    operating point. That is accepted only when it finishes and the references
-    and every node's common mode are in the running state, because the loop
-    gains are taken about this point.
+    The loop gains are taken about this point, so every ota output pair
+    must sit at vcm.
     """
-    guide = "\n".join(f".nodeset v({node})={value}" for node, value in BIAS_NODESETS.items())
-    control = [".control", "set num_threads=1", "op", "print all > nodes.txt", ".endc", ".end"]
-    log = ngspice.run(deck + guide + "\n" + "\n".join(control) + "\n", workdir, "operating_point")
-    if re.search(r"transient op started", log, re.IGNORECASE) and \
-            not re.search(r"transient op finished successfully", log, re.IGNORECASE):
-        raise ngspice.SimulationError("the operating point failed")
-    nodes = {}
-    for line in (workdir / "nodes.txt").read_text().splitlines():
-        match = NODE_LINE.match(line)
-        if match and "#" not in match.group(1):
-            nodes[match.group(1).lower()] = float(match.group(2))
-    if len(nodes) < 100:
-        raise ngspice.SimulationError("the operating point holds too few nodes")
-
-    for node, floor in RUNNING.items():
-        if not nodes.get(node, 0) > floor:
-            raise ngspice.SimulationError(f"{node} is {nodes.get(node)} at the operating point, under {floor}")
-    for resonator, ota, positive, negative in loops:
-        common = (nodes[positive.lower()] + nodes[negative.lower()]) / 2
-        if abs(common - nodes["vcm"]) > CM_ERROR:
-            raise ngspice.SimulationError(
-                f"{resonator}.{ota}: common mode {common:.3f} V against vcm {nodes['vcm']:.3f} V")
-    return "\n".join(f".nodeset v({node})={value:.6g}" for node, value in nodes.items())
+    pairs = [(positive, negative) for _, _, positive, negative in loops]
+    return op.nodeset_lines(op.solve(deck, workdir, pairs))
 
 
 def phase_margin(frequency: np.ndarray, loop: np.ndarray, name: str) -> tuple:
@@ -150,7 +112,7 @@ def main() -> int:
     corner = Corner.from_environment()
     workdir = corner.workdir / "stability"
     deck, loops = fixture(corner)
-    nodesets = operating_point(corner, deck, workdir, loops)
+    nodesets = operating_point(deck, workdir, loops)
 
     control = [".control", "set num_threads=1"]
     for index, (resonator, ota, positive, negative) in enumerate(loops):
