@@ -179,9 +179,17 @@ DAC switching late at coarse steps
    HRZ DAC current crossed 50% 16 to 27 ps later than in a run at 5 ps
    steps, and the clock edges came 2 to 6 ps early (eld fixture, tt at
    85 C, first 80 ns). A 20 ps step limit kept a 7 ps error at 2.5 times the
-   time points. The eld bench runs with trtol=1, which holds both within 8 ps
+   time points. The eld bench ran with trtol=1, which held both within 8 ps
    for 40% more time points, and lands on input points every 40 ps while the
-   comparator regenerates in the sweep cycles.
+   comparator regenerates in the sweep cycles. trtol=1 was paid on all 96
+   cycles of the run, about 190 time points a cycle, and still left the
+   switching 6 ps late at ss_cold and 85 C against a run with time points
+   forced every 5 ps around the measured edges (loop delay error 0.1781
+   against 0.1721 ns, eld 0.4063 against 0.4001 ns). The bench now keeps
+   the default truncation tolerance and forces time points every 20 ps from
+   0.3 ns before to 1.6 ns after both clock edges of the measured cycles,
+   which gives 0.1716 and 0.4001 ns, within 0.5 ps of the 5 ps run, in
+   half the CPU time (about 350 s a run, eld bench, schematic).
 DAC switches broke before they made
    The switch turning off was driven by the NAND and the one turning on by
    the inverter after it, so every opening edge left the tail without a

@@ -29,6 +29,11 @@ SWEEP_SPAN = (-20e-12, 200e-12)
 BREAK_SPACING = 40e-12
 BREAK_WINDOW = (-0.1e-9, 0.6e-9)
 
+# time points around the clock edges whose delays are measured, from the clock pin to the
+# dac current, so that those timings do not rest on the truncation error control
+EDGE_SPACING = 20e-12
+EDGE_WINDOW = (-0.3e-9, 1.6e-9)
+
 # settling of the driver rails, then the measured decisions; the DAC's two-section
 # driver rail settles to 2 mV about 800 ns after the clock starts at ss_cold
 SETTLING_CYCLES = 60
@@ -176,6 +181,15 @@ def ramp_points(crossings: np.ndarray, stop: float, breaks: list) -> list:
     return list(zip(every, np.interp(every, times, volts)))
 
 
+def edge_points(edges: np.ndarray, cycles) -> list:
+    """Forced time points around the rising and falling clock edges of the given cycles."""
+    points = []
+    for k in cycles:
+        for edge in (edges[k], edges[k] + PERIOD / 2):
+            points += list(np.arange(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1], EDGE_SPACING))
+    return points
+
+
 def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: float,
          name: str) -> str:
     vdd = corner.vdd
@@ -221,9 +235,8 @@ def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: f
         f"xnodep {inp} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         f"xnoden {inn} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         *(f".nodeset v({n})={v:.6g}" for n, v in nodesets.items()),
-        "* gear, because trapezoidal steps invert the comparator's regeneration; trtol=1 holds",
-        "* the dac switching within 8 ps of a run at 5 ps steps, where the default is 27 ps off",
-        ".option method=gear trtol=1",
+        "* gear, because trapezoidal steps invert the comparator's regeneration",
+        ".option method=gear",
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
@@ -397,7 +410,8 @@ def main() -> int:
     # comparator clock and input lag, to centre the sweep
     edges = clock_edges(PRE_CYCLES + 1)
     crossings = edges[:-1] + PERIOD / 2
-    pre = run(corner, fixture, nodesets, crossings, edges[-1], [], "timing")
+    pre = run(corner, fixture, nodesets, crossings, edges[-1],
+              edge_points(edges, range(1, PRE_CYCLES)), "timing")
     strobe_delay = float(np.mean(strobes(pre, fixture, edges[1:PRE_CYCLES], half) - edges[1:PRE_CYCLES]))
     lag = ramp_lag(pre, crossings, range(PRE_CYCLES))
 
@@ -413,6 +427,7 @@ def main() -> int:
         strobe = edges[k] + strobe_delay
         crossings[k] = strobe + planned[j] - lag[rising_ramp(k)]
         breaks += list(np.arange(strobe + BREAK_WINDOW[0], strobe + BREAK_WINDOW[1], BREAK_SPACING))
+    breaks += edge_points(edges, range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES + 2))
     stop = edges[-1]
     record = run(corner, fixture, nodesets, crossings, stop, breaks, "main")
 
