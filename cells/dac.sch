@@ -431,17 +431,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1150 0 0 {name=C2 model=cap_mim_m3_1 W=26
 T {1.35 pF, a 2.4 MHz corner with R2, and the charge for the gates} 1510 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 1120 0 1 {name=l185 lab=rail}
 C {lab_pin.sym} 1460 1180 0 1 {name=l186 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 1350 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {100k, no dc current flows} 250 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1350 0 0 {name=R3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {300k, no dc current flows} 250 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1320 0 1 {name=l187 lab=dbias}
 C {lab_pin.sym} 200 1380 0 1 {name=l188 lab=biasmid}
 C {lab_pin.sym} 180 1350 0 0 {name=l189 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1350 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {0.5 pF, a 3.2 MHz corner with R3} 670 1320 0 0 0.2 0.2 {}
+T {0.5 pF, a 1.1 MHz corner with R3} 670 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 1320 0 1 {name=l190 lab=biasmid}
 C {lab_pin.sym} 620 1380 0 1 {name=l191 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 1350 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {100k, two sections cut the dbias ripple about 60 times at 25 MHz and settle within 1 us} 1090 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1350 0 0 {name=R4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {300k, two sections keep the steered current within 0.5% per volt of vdd at 25 MHz, with low resistors} 1090 1320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 1320 0 1 {name=l192 lab=biasmid}
 C {lab_pin.sym} 1040 1380 0 1 {name=l193 lab=gate}
 C {lab_pin.sym} 1020 1350 0 0 {name=l194 lab=vss}

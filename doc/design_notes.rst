@@ -460,6 +460,20 @@ Stability operating point at ss_cold on the top level
    .nodeset lines. The least phase margins are 60.5 degrees at tt,
    66.4 degrees at ss_cold and 56.2 degrees at ff_hot, all on node B.
 
+Steered DAC current at slow nmos with low resistors
+   At the crossed corner of slow nmos with low resistors and capacitors the
+   steered k4h DAC current moved 1.74% per volt of vdd at 25 MHz (dac bench,
+   schematic). An .ac run of the bench's fixture gave 35 mV/V on dbias,
+   5.5 mV/V after the first section of the unit's tail-bias filter and
+   0.79 mV/V on the tail gates, and the tails' transconductance turned that
+   into 1.09 uA/V of the 1.37 uA/V. The two sections are now 300 kohm each
+   in place of 100 kohm, with the same 0.5 pF, and give 0.49 %/V there.
+   At tt, ss_cold and ff_hot the figure is 0.18, 0.16 and 0.21 %/V against
+   0.20, 0.42 and 0.51. It does not fall further, because the node A
+   ripple (15 to 17 mV/V) drives about 100 fF of switch and dummy
+   capacitance on each output of the 17-unit DAC. Start-up at ss_cold takes
+   3.10 us against 2.76 us (startup bench).
+
 Steered DAC states solved by a transient operating point
    The psrr and dac benches started every DAC state from the all-split
    operating point's .nodeset lines, which held each DAC's latch drivers in
