@@ -553,27 +553,26 @@ Crossed corners
 Each block's shortest bench was run once, outside CI, at the crossed corners
 of ``corners/crossed.toml`` with ``make crossed`` (schematic, after trim, no
 mismatch). The trim and stability runs were made on the design before the
-DAC reference changes above, which they do not depend on; the eld, startup
-and dac runs are of this revision.
+DAC reference changes above, which they do not depend on. The eld runs are
+of the revision before the DAC tail-bias filter change, which does not move
+the clock or the DAC switching, and the startup and dac runs are of the
+revision with it (``signoff sim corners/crossed.toml startup`` and ``dac``).
 
 ================ ============ ============= ============ ============ ============ ============
 corner           f0 error     CMFB margin   settling     eld, worse   loop delay   steered k4h
                  worst (%)    least (deg)   worst (us)   temp (ns)    error (ns)   DAC (%/V)
 ================ ============ ============= ============ ============ ============ ============
-ff, 1.7 V, 85 C  0.34         71.6          4.02         0.303        0.180        0.59
-ss, 1.9 V, -40 C 0.52         65.9          2.23         0.335        0.166        0.17
-ss, R and C low  0.23         98.5          3.43         0.446        0.218        1.74
-ff, R and C high 0.40         61.2          2.67         0.265        0.168        0.14
-sf               0.35         61.1          1.93         0.309        0.189        0.25
-fs               0.33         85.0          2.07         0.314        0.140        0.29
+ff, 1.7 V, 85 C  0.34         71.6          3.85         0.303        0.180        0.14
+ss, 1.9 V, -40 C 0.52         65.9          2.66         0.335        0.166        0.17
+ss, R and C low  0.23         98.5          3.53         0.446        0.218        0.49
+ff, R and C high 0.40         61.2          3.36         0.265        0.168        0.25
+sf               0.35         61.1          2.76         0.309        0.189        0.18
+fs               0.33         85.0          2.04         0.314        0.140        0.09
 ================ ============ ============= ============ ============ ============ ============
 
-Two figures miss a row there, and both stand in ``signoff/pending``. At slow
-nmos with low passives the loop delay is 0.218 ns from T at 85 C against the
-0.2 ns of the loop_delay row, because the clkgen replica does not follow the
-DAC latch stage there. At the same corner the steered k4h DAC's current
-moves 1.74% per volt of vdd at 25 MHz against 0.7%, which would bring the
-supply rejection in a steered state under 34 dB. With the DAC reference
-filter at 100 kohm the same corner gave 0.57 %/V, so the 9 kohm that speeds
-start-up lets more dbias ripple through where the units' own filters are
-fastest (low resistors). Neither was mended in this revision.
+One figure misses a row there, and it stands in ``signoff/pending``. At
+slow nmos with low passives the loop delay is 0.218 ns from T at 85 C
+against the 0.2 ns of the loop_delay row, because the clkgen replica does
+not follow the DAC latch stage there. At the same corner the steered k4h
+DAC's current moved 1.74% per volt of vdd at 25 MHz against 0.7%, and the
+longer tail-bias filter of the DAC unit brought it to 0.49% (note above).
