@@ -100,14 +100,17 @@ def step_guard(start: float = GUARD_START, stop: float | None = None,
 
     Without them the gear integrator takes steps of a few hundred ps, which
     freezes a StrongARM fed less than about 200 uV, and the decision falls
-    to the reset edge. Each source puts four corners `gap` apart into every
-    period.
+    to the reset edge. The corners lie `gap` apart from the start of the
+    window to its end. Each source puts four of them into every period, and
+    the last source overlaps the one before where the count is not a
+    multiple of four, because ngspice merges coinciding breakpoints.
     """
     stop = guard_stop() if stop is None else stop
+    count = int(round((stop - start) / gap)) + 1
+    firsts = list(range(0, count - 4, 4)) + [max(count - 4, 0)]
     lines = []
-    count = int(np.ceil((stop - start) / (4 * gap)))
-    for k in range(count):
-        delay = CLOCK_START + start + 4 * k * gap
+    for k, first in enumerate(firsts):
+        delay = CLOCK_START + start + first * gap
         lines += [f"vguard{k} guard{k} 0 pulse(0 1 {delay:.6g} {gap:.4g} {gap:.4g} {gap:.4g} {PERIOD:.4g})",
                   f"rguard{k} guard{k} 0 1k"]
     return lines
@@ -192,10 +195,12 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0
         "coutb outb 0 20f",
         *step_guard(),
         "* gear, because trapezoidal steps of about 60 ps invert the comparator's regeneration at ff_hot",
-        ".option method=gear klu",
+        "* charge floor of 0.1 pC, because at the default 0.01 pC the logic's small charges rejected one step",
+        "* in nine at the clock edges. The resonators' charges lie above the floor and keep their relative tolerance",
+        ".option method=gear klu chgtol=1e-13",
         ".control",
         "set num_threads=1",
-        "save v(out) v(clk) i(vdd) v(xdut.a1p) v(xdut.a1n) v(xdut.b1p) v(xdut.b1n)"
+        "save v(out) i(vdd) v(xdut.a1p) v(xdut.a1n) v(xdut.b1p) v(xdut.b1n)"
         f" v(xdut.a2p) v(xdut.a2n) v(xdut.b2p) v(xdut.b2n) v(xdut.ckc) v({COMPARATOR}.ap) v({COMPARATOR}.an)",
         f"tran 0.2n {stop:.4g} 0 {MAX_STEP:.4g}",
         "let a1 = v(xdut.a1p) - v(xdut.a1n)",
@@ -205,6 +210,7 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0
         "let isup = -i(vdd)",
         f"let regeneration = v({COMPARATOR}.ap) - v({COMPARATOR}.an)",
         "wrdata loop.txt v(out) a1 b1 a2 b2 isup v(xdut.ckc) regeneration",
+        "rusage all",
         ".endc",
         ".end",
     ]

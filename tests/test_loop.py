@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -77,3 +79,36 @@ def test_late_decisions_are_found():
     assert times[1] == pytest.approx(0.4e-9, abs=20e-12)
     assert np.isinf(times[2])
     assert times[3] == pytest.approx(0.2e-9, abs=20e-12)
+
+
+def guard_corners(lines):
+    corners = set()
+    for line in lines:
+        if line.startswith("vguard"):
+            delay, rise, fall, width = (float(v) for v in line.split("(")[1].split()[2:6])
+            for corner in (delay, delay + rise, delay + rise + width, delay + rise + width + fall):
+                corners.add(round(corner * 1e15))
+    return np.array(sorted(corners)) * 1e-15
+
+
+def test_guard_corners_span_each_regeneration_window():
+    from model import loop_bench
+    for stop in (1.0e-9, 1.6e-9):
+        corners = guard_corners(loop_bench.step_guard(stop=stop)) - loop_bench.CLOCK_START
+        assert corners[0] == pytest.approx(loop_bench.GUARD_START, abs=1e-15)
+        assert corners[-1] == pytest.approx(stop, abs=1e-15)
+        assert np.allclose(np.diff(corners), loop_bench.GUARD_GAP, atol=1e-15)
+
+
+def test_loop_deck_saves_what_the_bench_reads(monkeypatch, tmp_path):
+    from model import loop_bench
+    from model.ngspice import Corner
+    monkeypatch.setattr(loop_bench, "loop_nodesets", lambda corner: "")
+    monkeypatch.setattr(loop_bench, "kit_cell", lambda name: "")
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    code = SimpleNamespace(f_code=24, q_code=3)
+    deck = loop_bench.loop_deck(corner, {1: code, 2: code}).lower().splitlines()
+    saved = set(next(line for line in deck if line.startswith("save ")).split()[1:])
+    read = " ".join(line for line in deck if line.startswith(("let ", "wrdata ")))
+    assert all(vector in read for vector in saved)
+    assert "method=gear" in next(line for line in deck if line.startswith(".option"))
