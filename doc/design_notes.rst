@@ -346,6 +346,66 @@ Comparator frozen by coarse steps in the loop run
    loop bench also fails a run in which any decision has not resolved half
    a period after its clock edge.
 
+Loop run over its CPU time
+   The loop bench took 623 s of CPU at tt (schematic, machine shared)
+   against a 600 s aim. A clock period held 121 time points, 56 of them in
+   the regeneration window, 29 at the falling clock edge and 14 at the
+   rising one, and one point in nine was rejected. Most rejections came
+   from the transistors' small charges, whose truncation tolerance is set
+   by the charge floor (chgtol, 1e-14 C by default) and not by reltol. The
+   deck now sets chgtol to 1e-13 C, which cut the rejections by 60% in a
+   60-cycle run. The resonator capacitors hold over 1 pC and stay under
+   their relative tolerance. The guard's breakpoints now end at the
+   window's end, where whole sources of four corners had carried them to
+   1.06 ns (1.78 ns for slow nmos). At tt the transient takes 147,000
+   Newton iterations instead of 193,000 and rejects 5 points a period
+   instead of 15. Run side by side, the two decks took 412 s and 513 s of
+   CPU.
+
+   Over the first 12 cycles each deck makes the decisions of a run at 5 ps
+   steps from the same operating point (at tt with chgtol alone changed,
+   at ss_cold with both changes). The states differ from that run by at
+   most 5.4 mV (A1) and 11.9 mV (A2) at tt, against 5.2 and 11.6 mV with
+   the old deck, and by 1.8 and 3.0 mV at ss_cold, against 1.0 and 1.2 mV.
+   The clock edges stay within 10 ps of it in both decks. The RZ latch's
+   outputs rise 24 ps late in the new deck against at most 5 ps in the old
+   one, and the HRZ latch's edges come at most 8 ps early against 7 to
+   13 ps.
+
+   Over the whole record the two decks' decisions part at the first cycle.
+   The loop starts balanced (a2 is zero at tt and ff_hot) or from the latch
+   state that the operating point picks (a2 at +1.5 mV in the old deck at
+   ss_cold and at -1.5 mV in the new one), so the first decisions follow
+   the numerics, and at tt even the new deck's 5 ps run starts the other
+   way. A 1 ps shift of the guard alone parts the decisions after about
+   110 cycles. The figures are therefore compared with the spread of such
+   runs, and with runs at trtol=1 as a tighter reference:
+
+   =======  ===========================  =======  ==========  ========  ========
+   corner   run                          notch    full scale  headroom  power
+   =======  ===========================  =======  ==========  ========  ========
+   tt       old deck                     25.2 dB  0.4730 V    53.6 %    4.375 mW
+   tt       old deck, guard 1 ps later   24.1 dB  0.4732 V    53.6 %    4.370 mW
+   tt       old deck, trtol=1            23.1 dB  0.4768 V    53.5 %    4.373 mW
+   tt       new deck                     25.4 dB  0.4749 V    54.4 %    4.368 mW
+   tt       new deck, guard 1 ps later   26.4 dB  0.4747 V    54.4 %    4.369 mW
+   ss_cold  old deck                     25.7 dB  0.4279 V    76.1 %    2.960 mW
+   ss_cold  old deck, guard 1 ps later   28.0 dB  0.4293 V    73.1 %    2.958 mW
+   ss_cold  new deck                     23.0 dB  0.4302 V    75.8 %    2.952 mW
+   ss_cold  new deck, guard 1 ps later   23.4 dB  0.4301 V    77.1 %    2.956 mW
+   ff_hot   old deck                     21.3 dB  0.5024 V    48.5 %    6.292 mW
+   ff_hot   old deck, trtol=1            25.1 dB  0.5033 V    47.8 %    6.289 mW
+   ff_hot   new deck                     25.8 dB  0.4997 V    50.6 %    6.299 mW
+   =======  ===========================  =======  ==========  ========  ========
+
+   The notch of a 300-sample record moves by up to 4 dB between runs that
+   differ only in their steps (ff_hot, old deck against trtol=1). The new
+   deck's notch lies within that spread at tt and ff_hot, and its two runs
+   at ss_cold lie 2.3 and 2.7 dB under the old deck's lower one. Full scale
+   differs from the trtol=1 runs by 0.8% (tt) and 0.2% (ff_hot) in the old
+   deck and by 0.4% and 0.7% in the new one. Headroom stays within the
+   spread of the old deck's runs, and power within 0.3% of them.
+
 Loop locked in an fs/4 limit cycle at ss_cold
    With the input transconductor's degeneration lengthened from L=42 to
    L=46 (8% less gm, to centre full scale over the corners), the loop at
