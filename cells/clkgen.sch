@@ -125,11 +125,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {replica of the dac nand} 1940 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 260 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2300 260 0 0 {name=M24 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of the dac nand} 2360 300 0 0 0.2 0.2 {}
+T {replica of the dac nand, l=0.35 as there} 2360 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -140,27 +140,110 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {replica of the dac nand, input held on} 680 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 480 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of a dac switch gate} 1100 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 480 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {replica of the dac inverter} 260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 700 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {comparator clock, minimum, its delay is part of the replica} 1520 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 480 0 0 {name=M29 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {replica of the dac inverter} 680 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 700 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {twice the nmos for equal edges} 1940 520 0 0 0.2 0.2 {}
-C {capa.sym} 2300 480 0 0 {name=cw1 m=1 value=40f footprint=1206 device="wire estimate"}
-T {wire estimate} 2360 520 0 0 0.2 0.2 {}
-C {capa.sym} 200 700 0 0 {name=cw2 m=1 value=40f footprint=1206 device="wire estimate"}
-T {wire estimate} 260 740 0 0 0.2 0.2 {}
-C {capa.sym} 620 700 0 0 {name=cw3 m=1 value=10f footprint=1206 device="wire estimate"}
-T {wire estimate} 680 740 0 0 0.2 0.2 {}
+T {replica of the dac latch, weak pull-down} 1100 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 700 0 0 {name=M30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch} 1520 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 700 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch, the switch turning on} 1940 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 700 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch} 2360 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 920 0 0 {name=M33 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch, weak pull-down} 260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 920 0 0 {name=M34 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch} 680 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 920 0 0 {name=M35 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch} 1100 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 920 0 0 {name=M36 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the dac latch} 1520 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 920 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of a dac switch gate} 1940 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 920 0 0 {name=M38 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of a dummy switch gate} 2360 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1140 0 0 {name=M39 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of a dac switch gate} 260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 1140 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of a dummy switch gate} 680 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1140 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {buffer, minimum load on the replica latch} 1100 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1140 0 0 {name=M42 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice the nmos for equal edges} 1520 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1140 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {comparator clock, its delay is part of the replica} 1940 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1140 0 0 {name=M44 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice the nmos for equal edges} 2360 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1360 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+T {as a dac unit's driver rail, so the replica latch sees the same drop} 260 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1360 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {as a dac unit's driver rail filter} 680 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1360 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+T {as a dac unit's driver rail, so the replica latch sees the same drop} 1100 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1360 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {as a dac unit's driver rail filter} 1520 1400 0 0 0.2 0.2 {}
+C {capa.sym} 1880 1360 0 0 {name=cw1 m=1 value=40f footprint=1206 device="wire estimate"}
+T {wire estimate} 1940 1400 0 0 0.2 0.2 {}
+C {capa.sym} 2300 1360 0 0 {name=cw2 m=1 value=40f footprint=1206 device="wire estimate"}
+T {wire estimate} 2360 1400 0 0 0.2 0.2 {}
+C {capa.sym} 200 1580 0 0 {name=cw3 m=1 value=10f footprint=1206 device="wire estimate"}
+T {wire estimate} 260 1620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -400 0 0 {name=l1 lab=clkin}
 C {lab_pin.sym} 220 -430 0 1 {name=l2 lab=u}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=vss}
@@ -265,21 +348,91 @@ C {lab_pin.sym} 600 480 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 640 510 0 1 {name=l102 lab=rsw}
 C {lab_pin.sym} 640 450 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 640 480 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} 1020 480 0 0 {name=l105 lab=rsw}
-C {lab_pin.sym} 1060 450 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 1060 510 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1060 480 0 1 {name=l108 lab=vss}
-C {lab_pin.sym} 1440 480 0 0 {name=l109 lab=rsw}
-C {lab_pin.sym} 1480 450 0 1 {name=l110 lab=clkc}
-C {lab_pin.sym} 1480 510 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1480 480 0 1 {name=l112 lab=vss}
-C {lab_pin.sym} 1860 480 0 0 {name=l113 lab=rsw}
-C {lab_pin.sym} 1900 510 0 1 {name=l114 lab=clkc}
-C {lab_pin.sym} 1900 450 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 1900 480 0 1 {name=l116 lab=vdd}
-C {lab_pin.sym} 2300 450 0 1 {name=l117 lab=clk}
-C {lab_pin.sym} 2300 510 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 200 670 0 1 {name=l119 lab=clkb}
-C {lab_pin.sym} 200 730 0 1 {name=l120 lab=vss}
-C {lab_pin.sym} 620 670 0 1 {name=l121 lab=clkc}
-C {lab_pin.sym} 620 730 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 180 700 0 0 {name=l201 lab=rsw}
+C {lab_pin.sym} 220 670 0 1 {name=l202 lab=ru}
+C {lab_pin.sym} 220 730 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 220 700 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 600 700 0 0 {name=l205 lab=rsw}
+C {lab_pin.sym} 640 670 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 640 730 0 1 {name=l207 lab=ru}
+C {lab_pin.sym} 640 700 0 1 {name=l208 lab=vdd}
+C {lab_pin.sym} 1020 700 0 0 {name=l209 lab=rsw}
+C {lab_pin.sym} 1060 670 0 1 {name=l210 lab=rp}
+C {lab_pin.sym} 1060 730 0 1 {name=l211 lab=ry}
+C {lab_pin.sym} 1060 700 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 1440 700 0 0 {name=l213 lab=rn}
+C {lab_pin.sym} 1480 670 0 1 {name=l214 lab=ry}
+C {lab_pin.sym} 1480 730 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 1480 700 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 1860 700 0 0 {name=l217 lab=rsw}
+C {lab_pin.sym} 1900 670 0 1 {name=l218 lab=rrail}
+C {lab_pin.sym} 1900 730 0 1 {name=l219 lab=rp}
+C {lab_pin.sym} 1900 700 0 1 {name=l220 lab=rrail}
+C {lab_pin.sym} 2280 700 0 0 {name=l221 lab=rn}
+C {lab_pin.sym} 2320 670 0 1 {name=l222 lab=rrail}
+C {lab_pin.sym} 2320 730 0 1 {name=l223 lab=rp}
+C {lab_pin.sym} 2320 700 0 1 {name=l224 lab=rrail}
+C {lab_pin.sym} 180 920 0 0 {name=l225 lab=ru}
+C {lab_pin.sym} 220 890 0 1 {name=l226 lab=rn}
+C {lab_pin.sym} 220 950 0 1 {name=l227 lab=rw}
+C {lab_pin.sym} 220 920 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 600 920 0 0 {name=l229 lab=rp}
+C {lab_pin.sym} 640 890 0 1 {name=l230 lab=rw}
+C {lab_pin.sym} 640 950 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 640 920 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 1020 920 0 0 {name=l233 lab=ru}
+C {lab_pin.sym} 1060 890 0 1 {name=l234 lab=rrail}
+C {lab_pin.sym} 1060 950 0 1 {name=l235 lab=rn}
+C {lab_pin.sym} 1060 920 0 1 {name=l236 lab=rrail}
+C {lab_pin.sym} 1440 920 0 0 {name=l237 lab=rp}
+C {lab_pin.sym} 1480 890 0 1 {name=l238 lab=rrail}
+C {lab_pin.sym} 1480 950 0 1 {name=l239 lab=rn}
+C {lab_pin.sym} 1480 920 0 1 {name=l240 lab=rrail}
+C {lab_pin.sym} 1860 920 0 0 {name=l241 lab=rp}
+C {lab_pin.sym} 1900 890 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1900 950 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 1900 920 0 1 {name=l244 lab=vss}
+C {lab_pin.sym} 2280 920 0 0 {name=l245 lab=rp}
+C {lab_pin.sym} 2320 890 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 2320 950 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 2320 920 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 180 1140 0 0 {name=l249 lab=rn}
+C {lab_pin.sym} 220 1110 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 220 1170 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 220 1140 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 600 1140 0 0 {name=l253 lab=rn}
+C {lab_pin.sym} 640 1110 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 640 1170 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 640 1140 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 1020 1140 0 0 {name=l257 lab=rp}
+C {lab_pin.sym} 1060 1110 0 1 {name=l258 lab=rq}
+C {lab_pin.sym} 1060 1170 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 1060 1140 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 1440 1140 0 0 {name=l261 lab=rp}
+C {lab_pin.sym} 1480 1110 0 1 {name=l262 lab=vdd}
+C {lab_pin.sym} 1480 1170 0 1 {name=l263 lab=rq}
+C {lab_pin.sym} 1480 1140 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} 1860 1140 0 0 {name=l265 lab=rq}
+C {lab_pin.sym} 1900 1110 0 1 {name=l266 lab=clkc}
+C {lab_pin.sym} 1900 1170 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 1900 1140 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 2280 1140 0 0 {name=l269 lab=rq}
+C {lab_pin.sym} 2320 1110 0 1 {name=l270 lab=vdd}
+C {lab_pin.sym} 2320 1170 0 1 {name=l271 lab=clkc}
+C {lab_pin.sym} 2320 1140 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 200 1330 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 200 1390 0 1 {name=l274 lab=rmid}
+C {lab_pin.sym} 180 1360 0 0 {name=l275 lab=vss}
+C {lab_pin.sym} 620 1330 0 1 {name=l276 lab=rmid}
+C {lab_pin.sym} 620 1390 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 1040 1330 0 1 {name=l278 lab=rmid}
+C {lab_pin.sym} 1040 1390 0 1 {name=l279 lab=rrail}
+C {lab_pin.sym} 1020 1360 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} 1460 1330 0 1 {name=l281 lab=rrail}
+C {lab_pin.sym} 1460 1390 0 1 {name=l282 lab=vss}
+C {lab_pin.sym} 1880 1330 0 1 {name=l283 lab=clk}
+C {lab_pin.sym} 1880 1390 0 1 {name=l284 lab=vss}
+C {lab_pin.sym} 2300 1330 0 1 {name=l285 lab=clkb}
+C {lab_pin.sym} 2300 1390 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 200 1550 0 1 {name=l287 lab=clkc}
+C {lab_pin.sym} 200 1610 0 1 {name=l288 lab=vss}
