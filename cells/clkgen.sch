@@ -110,12 +110,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {twice the nmos for equal edges} 680 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M21 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {dummy load, sets the replica fanout and trims the loop delay to 10 ns} 1100 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 260 0 0 {name=M22 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1460 260 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -230,20 +230,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {twice the nmos for equal edges} 2360 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1360 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-T {as a dac unit's driver rail, so the replica latch sees the same drop} 260 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1360 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {as a dac unit's two rail sections, so the replica latch sees the same drop} 260 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1360 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {as a dac unit's driver rail filter} 680 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 1360 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-T {as a dac unit's driver rail, so the replica latch sees the same drop} 1100 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1360 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {as a dac unit's driver rail filter} 1520 1400 0 0 0.2 0.2 {}
-C {capa.sym} 1880 1360 0 0 {name=cw1 m=1 value=40f footprint=1206 device="wire estimate"}
+T {as a dac unit's rail capacitor, and the charge for the gates} 680 1400 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1360 0 0 {name=cw1 m=1 value=40f footprint=1206 device="wire estimate"}
+T {wire estimate} 1100 1400 0 0 0.2 0.2 {}
+C {capa.sym} 1460 1360 0 0 {name=cw2 m=1 value=40f footprint=1206 device="wire estimate"}
+T {wire estimate} 1520 1400 0 0 0.2 0.2 {}
+C {capa.sym} 1880 1360 0 0 {name=cw3 m=1 value=10f footprint=1206 device="wire estimate"}
 T {wire estimate} 1940 1400 0 0 0.2 0.2 {}
-C {capa.sym} 2300 1360 0 0 {name=cw2 m=1 value=40f footprint=1206 device="wire estimate"}
-T {wire estimate} 2360 1400 0 0 0.2 0.2 {}
-C {capa.sym} 200 1580 0 0 {name=cw3 m=1 value=10f footprint=1206 device="wire estimate"}
-T {wire estimate} 260 1620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -400 0 0 {name=l1 lab=clkin}
 C {lab_pin.sym} 220 -430 0 1 {name=l2 lab=u}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=vss}
@@ -421,18 +417,13 @@ C {lab_pin.sym} 2320 1110 0 1 {name=l270 lab=vdd}
 C {lab_pin.sym} 2320 1170 0 1 {name=l271 lab=clkc}
 C {lab_pin.sym} 2320 1140 0 1 {name=l272 lab=vdd}
 C {lab_pin.sym} 200 1330 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 200 1390 0 1 {name=l274 lab=rmid}
+C {lab_pin.sym} 200 1390 0 1 {name=l274 lab=rrail}
 C {lab_pin.sym} 180 1360 0 0 {name=l275 lab=vss}
-C {lab_pin.sym} 620 1330 0 1 {name=l276 lab=rmid}
+C {lab_pin.sym} 620 1330 0 1 {name=l276 lab=rrail}
 C {lab_pin.sym} 620 1390 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 1040 1330 0 1 {name=l278 lab=rmid}
-C {lab_pin.sym} 1040 1390 0 1 {name=l279 lab=rrail}
-C {lab_pin.sym} 1020 1360 0 0 {name=l280 lab=vss}
-C {lab_pin.sym} 1460 1330 0 1 {name=l281 lab=rrail}
-C {lab_pin.sym} 1460 1390 0 1 {name=l282 lab=vss}
-C {lab_pin.sym} 1880 1330 0 1 {name=l283 lab=clk}
-C {lab_pin.sym} 1880 1390 0 1 {name=l284 lab=vss}
-C {lab_pin.sym} 2300 1330 0 1 {name=l285 lab=clkb}
-C {lab_pin.sym} 2300 1390 0 1 {name=l286 lab=vss}
-C {lab_pin.sym} 200 1550 0 1 {name=l287 lab=clkc}
-C {lab_pin.sym} 200 1610 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 1040 1330 0 1 {name=l278 lab=clk}
+C {lab_pin.sym} 1040 1390 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 1460 1330 0 1 {name=l280 lab=clkb}
+C {lab_pin.sym} 1460 1390 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 1880 1330 0 1 {name=l282 lab=clkc}
+C {lab_pin.sym} 1880 1390 0 1 {name=l283 lab=vss}
