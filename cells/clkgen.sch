@@ -114,12 +114,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {dummy load, sets the replica fanout and trims the loop delay to 10 ns} 1100 300 0 0 0.2 0.2 {}
+T {dummy load, minimum, trims the loop delay to 10 ns} 1100 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 260 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {dummy load, sets the replica fanout and trims the loop delay to 10 ns} 1520 300 0 0 0.2 0.2 {}
+T {dummy load, minimum, trims the loop delay to 10 ns} 1520 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 260 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,16 +224,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 1140 0 0 {name=M43 W=0.84 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {comparator clock, its delay is part of the replica} 1940 1180 0 0 0.2 0.2 {}
+T {comparator clock, twice minimum for a sharp edge, its delay is part of the replica} 1940 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1140 0 0 {name=M44 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {twice the nmos for equal edges} 2360 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1360 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {as a dac unit's two rail sections, so the replica latch sees the same drop} 260 1400 0 0 0.2 0.2 {}
+T {100k as a dac unit's rail, so the replica latch sees the same drop} 260 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1360 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-T {as a dac unit's rail capacitor, and the charge for the gates} 680 1400 0 0 0.2 0.2 {}
+T {1.35 pF as a dac unit's rail capacitor} 680 1400 0 0 0.2 0.2 {}
 C {capa.sym} 1040 1360 0 0 {name=cw1 m=1 value=40f footprint=1206 device="wire estimate"}
 T {wire estimate} 1100 1400 0 0 0.2 0.2 {}
 C {capa.sym} 1460 1360 0 0 {name=cw2 m=1 value=40f footprint=1206 device="wire estimate"}
