@@ -228,6 +228,31 @@ DAC pulse charge follows the node voltages
    closing 50% points are matched within 20 ps by the slow pull-down in the
    data NAND.
 
+Loop delay long after the DAC latch
+   The comparator clock's replica path copied only the DAC's data NAND, and
+   it was not changed when the DAC cell gained its latch on the filtered
+   driver rail. The loop delay then came out long at every corner, by 0.156,
+   0.178 and 0.164 ns at tt, ss_cold and ff_hot and by 0.140 to 0.218 ns at
+   the crossed corners (eld bench, schematic, worse of -40 and 85 C). Slow
+   nmos with low passives missed first, at 85 C, because its four DACs
+   spread most there, from 51 ps late (xd2h) to 217 ps late (xd2r). At every
+   corner the RZ DACs close the loop 40 to 110 ps later than the HRZ DACs.
+   ck rises in about 200 ps (20 to 80%) against 90 ps for ckb, and its high
+   phase is 11 to 44 ps short of half a period. The replica now copies the
+   DAC's enable path as drawn: the NAND with its L=0.35 device, the
+   inverter, and the cross-coupled latch with its switch and dummy gate
+   loads, supplied through 100 kohm and 1.35 pF like a unit's driver rail.
+   The comparator clock is buffered from the latch output that turns the new
+   switch on, and the replica's dummy load is minimum. A two-section copy of
+   the rail made the open modulator's operating point fail at ss with low
+   passives at -40 C (ngspice fell back to a transient one and the eld bench
+   stopped), so the copy is one section of the same resistance. The loop
+   delay error is now 0.051 and 0.053 ns at tt, 0.063 and 0.060 ns at
+   ss_cold, 0.086 and 0.089 ns at ff_hot and 0.062 and 0.087 ns at ss with
+   low passives (eld bench, schematic, -40 and 85 C), and the race margin
+   is unchanged at 0.226 ns or more. The error left is the spread between
+   the DACs, centred on T. The replica adds about 5 uW at tt.
+
 Modulator
 ---------
 
