@@ -159,10 +159,10 @@ C {lab_pin.sym} 400 1430 0 1 {name=l33 lab=vss}
 T {holds start low on a fast ramp} 450 1370 0 0 0.2 0.2 {}
 T {nbias and precharge timer} 660 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M8
-W=4
+W=3.8
 L=2
 nf=1
-mult=2
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -172,11 +172,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 680 0 0 0 {name=l34 lab=pgate}
+C {lab_pin.sym} 680 0 0 0 {name=l34 lab=drive}
 C {lab_pin.sym} 720 30 0 1 {name=l35 lab=nref}
 C {lab_pin.sym} 720 -30 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l37 lab=vdd}
-T {twice the core for 10 uA} 770 -30 0 0 0.2 0.2 {}
+T {five copies of the dac pass device, 10 uA at tt, so every nbias tail follows the dac current over the corners} 770 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M9
 W=4
 L=1
@@ -299,14 +299,24 @@ C {lab_pin.sym} 1380 200 0 0 {name=l65 lab=vss}
 T {unit} 1450 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R3
 W=1
-L=91
+L=68
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1400 370 0 1 {name=l66 lab=div4}
-C {lab_pin.sym} 1400 430 0 1 {name=l67 lab=div3}
+C {lab_pin.sym} 1400 430 0 1 {name=l67 lab=tap}
 C {lab_pin.sym} 1380 400 0 0 {name=l68 lab=vss}
-T {unit} 1450 370 0 0 0.2 0.2 {}
+T {three quarters of a unit} 1450 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1200 0 0 {name=R9
+W=1
+L=23
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 1170 0 1 {name=l178 lab=tap}
+C {lab_pin.sym} 1400 1230 0 1 {name=l179 lab=div3}
+C {lab_pin.sym} 1380 1200 0 0 {name=l180 lab=vss}
+T {quarter unit, so tap and vcm sit 0.54 vdd, 50 mV above mid-supply at ss_cold for the ota tails} 1450 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=R4
 W=1
 L=91
@@ -343,10 +353,10 @@ L=1200
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 -30 0 1 {name=l78 lab=div4}
+C {lab_pin.sym} 1800 -30 0 1 {name=l78 lab=ngate}
 C {lab_pin.sym} 1800 30 0 1 {name=l79 lab=ref}
 C {lab_pin.sym} 1780 0 0 0 {name=l80 lab=vss}
-T {1.2M with C3, 66 kHz corner} 1850 -30 0 0 0.2 0.2 {}
+T {1.2M with C3, 66 kHz corner, filters the core diode's vgs into ref} 1850 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=C3 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 1 {name=l81 lab=ref}
 C {lab_pin.sym} 1800 230 0 1 {name=l82 lab=vss}
@@ -368,7 +378,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 400 0 0 {name=l83 lab=charging}
 C {lab_pin.sym} 1820 370 0 1 {name=l84 lab=ref}
-C {lab_pin.sym} 1820 430 0 1 {name=l85 lab=div4}
+C {lab_pin.sym} 1820 430 0 1 {name=l85 lab=ngate}
 C {lab_pin.sym} 1820 400 0 1 {name=l86 lab=vss}
 T {precharge switch, conducts while ref is low} 1870 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M15
@@ -387,16 +397,16 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1780 600 0 0 {name=l87 lab=charged}
 C {lab_pin.sym} 1820 630 0 1 {name=l88 lab=ref}
-C {lab_pin.sym} 1820 570 0 1 {name=l89 lab=div4}
+C {lab_pin.sym} 1820 570 0 1 {name=l89 lab=ngate}
 C {lab_pin.sym} 1820 600 0 1 {name=l90 lab=vdd}
-T {precharge switch, finishes the charge near 2/3 vdd} 1870 570 0 0 0.2 0.2 {}
+T {precharge switch, as M14 with the other polarity} 1870 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 800 0 0 {name=R7
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 770 0 1 {name=l91 lab=div3}
+C {lab_pin.sym} 1800 770 0 1 {name=l91 lab=tap}
 C {lab_pin.sym} 1800 830 0 1 {name=l92 lab=vcm}
 C {lab_pin.sym} 1780 800 0 0 {name=l93 lab=vss}
 T {100k with C4, 0.7 MHz corner} 1850 770 0 0 0.2 0.2 {}
@@ -408,7 +418,7 @@ C {capa.sym} 1800 1200 0 0 {name=CW1 m=1 value=200f footprint=1206 device=capaci
 C {lab_pin.sym} 1800 1170 0 1 {name=l96 lab=vcm}
 C {lab_pin.sym} 1800 1230 0 1 {name=l97 lab=vss}
 T {wire estimate} 1850 1170 0 0 0.2 0.2 {}
-T {dac reference, 2/3 vdd forced across Rdac} 2060 -150 0 0 0.2 0.2 {}
+T {dac reference, the core diode's vgs forced across Rdac} 2060 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M16
 W=4
 L=2
@@ -465,7 +475,7 @@ C {lab_pin.sym} 2080 400 0 0 {name=l106 lab=sense}
 C {lab_pin.sym} 2120 370 0 1 {name=l107 lab=mirror}
 C {lab_pin.sym} 2120 430 0 1 {name=l108 lab=tail}
 C {lab_pin.sym} 2120 400 0 1 {name=l109 lab=vss}
-T {lvt pair for 1.13 V input at ss_cold} 2170 370 0 0 0.2 0.2 {}
+T {lvt pair, 0.71 to 0.75 V input over the corners} 2170 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=M19
 W=4
 L=1
@@ -484,7 +494,7 @@ C {lab_pin.sym} 2080 600 0 0 {name=l110 lab=ref}
 C {lab_pin.sym} 2120 570 0 1 {name=l111 lab=drive}
 C {lab_pin.sym} 2120 630 0 1 {name=l112 lab=tail}
 C {lab_pin.sym} 2120 600 0 1 {name=l113 lab=vss}
-T {lvt pair for 1.13 V input at ss_cold} 2170 570 0 0 0.2 0.2 {}
+T {lvt pair, 0.71 to 0.75 V input over the corners} 2170 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=M20
 W=2
 L=1
@@ -546,20 +556,20 @@ C {lab_pin.sym} 2780 0 0 0 {name=l126 lab=drive}
 C {lab_pin.sym} 2820 30 0 1 {name=l127 lab=forced}
 C {lab_pin.sym} 2820 -30 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} 2820 0 0 1 {name=l129 lab=vdd}
-T {pass device, 4 uA} 2870 -30 0 0 0.2 0.2 {}
+T {pass device, 4.27 uA} 2870 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 200 0 0 {name=Rdac1
 W=1
-L=236
+L=130
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2800 170 0 1 {name=l130 lab=forced}
 C {lab_pin.sym} 2800 230 0 1 {name=l131 lab=leg1}
 C {lab_pin.sym} 2780 200 0 0 {name=l132 lab=vss}
-T {four 77k units set Iu = 4 uA, for a full scale of 0.5 V} 2850 170 0 0 0.2 0.2 {}
+T {four 43k units set Iu = 4.27 uA, for a full scale of 0.5 V} 2850 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 400 0 0 {name=Rdac2
 W=1
-L=236
+L=130
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -569,7 +579,7 @@ C {lab_pin.sym} 2780 400 0 0 {name=l135 lab=vss}
 T {unit} 2850 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 600 0 0 {name=Rdac3
 W=1
-L=236
+L=130
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -579,7 +589,7 @@ C {lab_pin.sym} 2780 600 0 0 {name=l138 lab=vss}
 T {unit} 2850 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 800 0 0 {name=Rdac4
 W=1
-L=236
+L=130
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -706,7 +716,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4280 400 0 0 {name=l172 lab=charging}
 C {lab_pin.sym} 4320 370 0 1 {name=l173 lab=vcm}
-C {lab_pin.sym} 4320 430 0 1 {name=l174 lab=div3}
+C {lab_pin.sym} 4320 430 0 1 {name=l174 lab=tap}
 C {lab_pin.sym} 4320 400 0 1 {name=l175 lab=vss}
 T {bypasses R7 while charging, so the ota common modes start near vcm} 4370 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 600 0 0 {name=M27
@@ -724,10 +734,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 4280 600 0 0 {name=l176 lab=charged}
-C {lab_pin.sym} 4320 570 0 1 {name=l177 lab=div3}
+C {lab_pin.sym} 4320 570 0 1 {name=l177 lab=tap}
 C {lab_pin.sym} 4320 630 0 1 {name=l178 lab=vcm}
 C {lab_pin.sym} 4320 600 0 1 {name=l179 lab=vdd}
-T {with M26, passes vcm near vdd/2 at ss_cold} 4370 570 0 0 0.2 0.2 {}
+T {with M26, passes vcm near the tap voltage at ss_cold} 4370 570 0 0 0.2 0.2 {}
 T {the switches are off in operation with their gates at vss or near vdd, so the filters keep their supply rejection} 4260 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 1000 0 0 {name=M28
 W=2

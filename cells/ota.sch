@@ -12,7 +12,7 @@ C {opin.sym} 0 -120 0 0 {name=p5 lab=outp}
 C {opin.sym} 0 -100 0 0 {name=p6 lab=outn}
 C {ipin.sym} 0 -80 0 0 {name=p7 lab=vcm}
 C {ipin.sym} 0 -60 0 0 {name=p8 lab=nbias}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 120 0 0 {name=M1 W=192 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 120 0 0 {name=M1 W=256 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -20,8 +20,8 @@ C {lab_pin.sym} 180 120 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 220 90 0 1 {name=l2 lab=outn}
 C {lab_pin.sym} 220 150 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 220 120 0 1 {name=l4 lab=vss}
-T {input pair, lvt and W=192 so s1 and s2 sit 35 mV higher and the tail keeps its headroom below the degeneration drop} 260 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 120 0 0 {name=M2 W=192 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {input pair, lvt and W=256 so s1 and s2 sit high enough for the tail below the degeneration drop at the larger ss_cold tail current} 260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 120 0 0 {name=M2 W=256 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
