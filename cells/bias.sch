@@ -159,7 +159,7 @@ C {lab_pin.sym} 400 1430 0 1 {name=l33 lab=vss}
 T {holds start low on a fast ramp} 450 1370 0 0 0.2 0.2 {}
 T {nbias and precharge timer} 660 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=M8
-W=3.8
+W=3.6
 L=2
 nf=1
 mult=5
@@ -176,7 +176,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l34 lab=drive}
 C {lab_pin.sym} 720 30 0 1 {name=l35 lab=nref}
 C {lab_pin.sym} 720 -30 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l37 lab=vdd}
-T {five copies of the dac pass device, 10 uA at tt, so every nbias tail follows the dac current over the corners} 770 -30 0 0 0.2 0.2 {}
+T {five narrowed copies of the dac pass device, 10 uA at tt, so every nbias tail follows the dac current over the corners} 770 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=M9
 W=4
 L=1
@@ -556,20 +556,20 @@ C {lab_pin.sym} 2780 0 0 0 {name=l126 lab=drive}
 C {lab_pin.sym} 2820 30 0 1 {name=l127 lab=forced}
 C {lab_pin.sym} 2820 -30 0 1 {name=l128 lab=vdd}
 C {lab_pin.sym} 2820 0 0 1 {name=l129 lab=vdd}
-T {pass device, 4.27 uA} 2870 -30 0 0 0.2 0.2 {}
+T {pass device, 4.44 uA at tt} 2870 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 200 0 0 {name=Rdac1
 W=1
-L=130
+L=124.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2800 170 0 1 {name=l130 lab=forced}
 C {lab_pin.sym} 2800 230 0 1 {name=l131 lab=leg1}
 C {lab_pin.sym} 2780 200 0 0 {name=l132 lab=vss}
-T {four 43k units set Iu = 4.27 uA, for a full scale of 0.5 V} 2850 170 0 0 0.2 0.2 {}
+T {four 41k units set Iu = 4.44 uA at tt, full scale 0.5 V within 0.4 dB over the corners} 2850 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 400 0 0 {name=Rdac2
 W=1
-L=130
+L=124.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -579,7 +579,7 @@ C {lab_pin.sym} 2780 400 0 0 {name=l135 lab=vss}
 T {unit} 2850 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 600 0 0 {name=Rdac3
 W=1
-L=130
+L=124.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -589,7 +589,7 @@ C {lab_pin.sym} 2780 600 0 0 {name=l138 lab=vss}
 T {unit} 2850 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 800 0 0 {name=Rdac4
 W=1
-L=130
+L=124.5
 model=res_high_po
 spiceprefix=X
 mult=1}
