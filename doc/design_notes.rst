@@ -64,6 +64,35 @@ Slow start of the consumers under the modulator's loads
    change from 43.5 to 42.3 dB in the worst of 20 comes from the mismatch
    draws, which the added devices shift for every device after them.
 
+Full scale followed vdd
+   The DAC reference forced 2/3 vdd across Rdac, so the DAC current moved
+   with the supply while the input transconductance did not. Rdac and the
+   input transconductor's degeneration are both res_high_po, W=1, and
+   track. With the blocks alone at DC (a DAC unit steered into 0.9 V, the
+   input transconductor with its outputs held) the ratio of DAC unit
+   current to input transconductance was 0.35 dB low at ss_cold and
+   0.33 dB high at ff_hot against tt, of which the supply made -0.50 and
+   +0.47 dB and the incomplete degeneration of the input pair took back
+   0.15 dB. The loop read a full scale of 0.473, 0.430 and 0.502 V at tt,
+   ss_cold and ff_hot. The reference is now the core diode's gate voltage
+   (ngate, 0.72 V at tt) through the same 66 kHz filter, so the DAC current
+   no longer depends on vdd, and Rdac is four L=124.5 units. ngate rises
+   3.9% at ss_cold and falls 1.8% at ff_hot, which leaves the block ratio
+   within 0.11 dB of tt at both extremes. The loop then read 0.4945,
+   0.4588 and 0.5027 V with Rdac at L=130 (loop bench, schematic, after
+   trim), so the shortfall left at ss_cold (0.65 dB against tt) comes from
+   the running loop, not from the DC ratio. It does not come from the input
+   transconductance at 25 MHz (2 to 3% above its DC value at every
+   corner), the clock (ck high for 4.96 to 4.99 ns at the three corners),
+   the DAC unit's dependence on its output voltage (0.25% per 100 mV), or
+   the trimmed f0 and Q (the normalised loop model with each run's f0 and
+   Q gives the same tone within 0.2 dB), and it was not found. Rdac at
+   L=124.5 (DAC unit 4.45, 4.23 and 4.89 uA) centres the three corners,
+   and the loop reads 0.514, 0.473 and 0.508 V at tt, ss_cold and ff_hot,
+   +0.24, -0.48 and +0.13 dB from 0.5 V. The forced node sits at 0.71 to
+   0.75 V, where the reference amplifier's tail keeps 27 mV or more above
+   saturation (ff_hot).
+
 Resonator
 ---------
 
@@ -124,6 +153,78 @@ OTA tail noise at the input
    bench, all within 0.45%). The common-mode loops keep 56.5, 59.9 and
    50.6 degrees (stability bench), and start-up takes at most 2.74 us at
    ss_cold.
+
+OTA tails starved of current at ss_cold
+   The OTA tails ran from the constant-gm nbias, 7.22 uA a unit at ss_cold
+   against 10.19 at tt and 14.06 at ff_hot, while the DAC current follows
+   a voltage over a resistor. The OTA's linear output current (G times its
+   linear span) followed the tail current, 150, 224 and 319 uA-equivalents
+   at ss_cold, tt and ff_hot (OTA alone, 1 mV steps), and the loop's worst
+   state (a1) reached 73.1% of the 0.200 V span at ss_cold (loop bench).
+   nbias now comes from the DAC reference loop (M8, five W=3.6 copies of
+   the pass device into nref), so every nbias consumer follows the DAC
+   current, at 10.36, 9.79 and 11.47 uA a unit. With vcm at vdd/2 the
+   larger tail current left the OTA tails at the edge of saturation at
+   ss_cold (sm at 0.100 V against 0.105 V), so vcm now comes from a tap at
+   0.54 vdd (R3 split into three quarters and a quarter, 0.922, 0.977 and
+   1.031 V), which puts sm 43 mV above saturation at ss_cold, and the input
+   pair is W=256 for a few millivolts more. The OTA alone gives a linear
+   span of 0.280, 0.286 and 0.276 V at tt, ss_cold and ff_hot (1 mV steps)
+   and G of 829, 769 and 912 uS in the span bench's units. The loop's
+   worst state is a1 at every corner, at 59.4, 57.0 and 61.0% of the
+   0.280 V span at tt, ss_cold and ff_hot, with notches of 25.1, 24.2 and
+   27.5 dB (loop bench, schematic, after trim). At ss_cold and 45% and
+   55% clock duty it is 64.1 and 62.2%, the tone sits 0.63 and 0.49 dB
+   from its duty-corrected level, and the notch is 20.5 and 24.3 dB (duty
+   bench). Power at tt is 4.57 mW. Both resonators trim within 0.47% at
+   f codes 24 to 25, 8 to 9 and 49 to 50, with untrimmed f0 at mid code
+   -6.9, -22.5 and +15.9%, and the common-mode loops keep at least 60.6,
+   60.8 and 57.0 degrees (trim and stability benches).
+
+Input noise at ss_cold after the tracking bias
+   Every nbias consumer at ss_cold now carries 35% more current than on
+   the constant-gm reference, and the DAC 20% more, so the noise bench's
+   estimate of the input noise is 241, 229 and 243 nV/rtHz at tt, ss_cold
+   and ff_hot against 238, 218 and 246 before. The DAC reference alone
+   (with the W=256 pair and the constant-gm nbias) gave 220.5 nV/rtHz at
+   ss_cold, so the fix of full scale costs about 1% there and the tail
+   current the rest. Against the modulator's own full scale the thermal
+   SNR of a -6 dBFS tone still rises by 0.6, 0.4 and 0.2 dB. Longer
+   loads in the input transconductor (L=4) gave only 227.85 to
+   227.08 nV/rtHz at ss_cold and were not kept. The input transconductor's
+   tails, which now carry 35% more current at ss_cold, leave saturation on
+   the negative peak of a full-scale input, and its HD3 at 0.5 V falls from
+   53.4 to 47.3 dB there (67.6 to 66.4 dB at the -6 dBFS tone). The
+   coupling transconductor's HD3 at 0.2 V reads 60.7, 61.4 and 58.8 dB
+   against 93.1, 71.5 and 75.6 dB before. It is listed but not counted in
+   the budget, and the cause was not traced.
+
+Tracking nbias with vcm at vdd/2
+   The first attempt moved nbias to the DAC reference and widened the
+   input pair, with vcm unchanged. The loop at ss_cold gave 56.7% of the
+   span, a full scale of 0.4755 V and a 25.7 dB notch, but the OTA tails
+   sat at the edge of saturation, the closed-loop common-mode impedance of
+   every resonator node peaked at 4.4 kohm near 3.35 MHz, and the stability
+   bench's loop gains read phases of 389 to 392 degrees, which its margin
+   formula cannot interpret (stability bench, ss_cold). The vcm tap above
+   restored 60.8 degrees.
+
+Low-density OTA tails
+   A second attempt kept vcm at vdd/2 and gave the tails their own diode
+   at a quarter of the nbias density (21 units of W=16 L=1 fed by a copy
+   of pf), which put them 33 mV above saturation at ss_cold. The tail gate
+   was then a high-impedance node that the tails' own overlap drove from
+   sm, and the common-mode loops fell to 24.4 degrees at tt, 34.5 degrees
+   with 1.8 pF on the gate and 49.7 degrees with a four-unit diode as
+   well, while ss_cold still read 354 to 397 degrees (stability bench).
+   It was taken out.
+
+More OTA tail units on the constant-gm nbias
+   Only the DAC reference changed, with a W=256 input pair and 21 tail
+   units a half. The loop bench's open-modulator operating point at
+   ss_cold put node A1 at 1.366 V and the run stopped, and the OTA alone
+   reached only 171 uA-equivalents at ss_cold, for an estimated 74% of the
+   span. It was not pursued.
 
 Quantizer, DACs and clocks
 --------------------------
@@ -476,9 +577,9 @@ that only the behavioural model with their curves can estimate.
 corner   resonator 1   input noise  thermal    input gm     input gm       ota HD3       coupler  total
          codes, Q      (nV/rtHz)    (dB)       HD3, 0.5 V   HD3, 0.25 V    0.25 V        HD3      (dB)
 ======== ============= ============ ========== ============ ============== ============= ======== ========
-tt       23, 3, 78     238          57.4       82.0         81.1           43.8          93.1     56.4
-ss_cold  2, 2, 61      217          58.2       53.4         67.6           37.9          71.5     56.6
-ff_hot   53, 3, 56     246          57.1       60.0         78.1           48.3          75.6     56.1
+tt       24, 3, 79     241          57.3       77.4         86.0           44.5          60.7     56.3
+ss_cold  8, 3, 76      229          57.8       47.3         66.4           45.2          61.4     56.2
+ff_hot   50, 3, 72     243          57.2       59.1         71.7           44.1          58.8     56.1
 ======== ============= ============ ========== ============ ============== ============= ======== ========
 
 HD3 figures are in dB below the fundamental, the coupler's at 0.2 V peak.
@@ -486,19 +587,22 @@ The input transconductor's HD3 does not follow a cubic law at tt (82.0 dB
 at full scale and 81.1 dB at the tone), so its printed IIP3 is only an
 equivalent.
 
-The total leaves 6.1 dB of margin at ff_hot, 6.4 dB at tt and 6.6 dB at
+The total leaves 6.1 dB of margin at ff_hot, 6.3 dB at tt and 6.2 dB at
 ss_cold, against the 6 dB aim. Thermal noise still sets it. The input noise
 is more than twice the plan's 100 nV/rtHz. Resonator 1's two OTAs make 60%
 of the output noise power at 25 MHz, mostly their degeneration resistors,
 loads and input pairs, since the tails sit on the degeneration's midpoint.
 The input transconductor gives 14 to 15%, resonator 1's DACs 14 to 15% and
-its qneg cell 10%. The OTA's HD3 of 37.9 dB at ss_cold is the largest
-distortion figure and must be confirmed in the behavioural model.
+its qneg cell 10%. The OTA's HD3 at 0.25 V is 44 to 45 dB at every
+corner, and the input transconductor's 47.3 dB at full scale and ss_cold
+is the largest distortion figure. Both must be confirmed in the
+behavioural model.
 
 The budget takes the tone as 0.25 V peak. The loop bench reads full scale
-as 0.43 V at ss_cold and 0.47 V at tt (schematic, after trim), so a tone at
--6 dBFS of the modulator's own full scale is 1.3 dB smaller at ss_cold and
-0.5 dB smaller at tt, and the margins there shrink to about 5.3 and 5.9 dB.
+as 0.514, 0.473 and 0.508 V at tt, ss_cold and ff_hot (schematic, after
+trim), so a tone at -6 dBFS of the modulator's own full scale is 0.5 dB
+smaller at ss_cold and 0.2 and 0.1 dB larger at tt and ff_hot, for margins
+of about 5.7, 6.5 and 6.2 dB at ss_cold, tt and ff_hot.
 The thermal term is an estimate from .noise on the open modulator with its
 DACs split, not a simulation of the running loop.
 
