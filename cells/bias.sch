@@ -286,7 +286,7 @@ mult=1}
 C {lab_pin.sym} 1400 -30 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 1400 30 0 1 {name=l61 lab=div5}
 C {lab_pin.sym} 1380 0 0 0 {name=l62 lab=vss}
-T {six equal 30k units, 10 uA} 1450 -30 0 0 0.2 0.2 {}
+T {six 30k units, 10 uA, the third split for the vcm tap} 1450 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R2
 W=1
 L=91
@@ -316,7 +316,7 @@ mult=1}
 C {lab_pin.sym} 1400 1170 0 1 {name=l178 lab=tap}
 C {lab_pin.sym} 1400 1230 0 1 {name=l179 lab=div3}
 C {lab_pin.sym} 1380 1200 0 0 {name=l180 lab=vss}
-T {quarter unit, so tap and vcm sit 0.54 vdd, 50 mV above mid-supply at ss_cold for the ota tails} 1450 1170 0 0 0.2 0.2 {}
+T {quarter unit, so tap and vcm sit at 0.54 vdd, which gives the ota tails 70 mV more at ss_cold} 1450 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=R4
 W=1
 L=91
