@@ -329,6 +329,17 @@ DAC pulse charge follows the node voltages
    closing 50% points are matched within 20 ps by the slow pull-down in the
    data NAND.
 
+Loop delay at ss_cold after the vcm tap
+   With vcm at 0.54 vdd the DAC outputs sit 72 mV higher at ss_cold, the
+   on switch has less gate drive, and the loop delay from the comparator's
+   sampling instant grew from 10.18 to 10.21 ns at -40 C. The eld bench
+   gives 0.2099 ns from T at ss_cold and -40 C against the 0.2 ns of the
+   loop_delay row (0.1989 ns at 85 C), and 0.1564 ns at tt. The excess
+   loop delay is 0.424 ns at ss_cold. A 17-unit DAC alone, steered at its
+   enable edge, reached 50% of its step 320 ps after the edge with its
+   outputs at 0.922 V and 300 ps at 0.85 V (ss_cold, 20 ps steps). It was
+   not mended in this revision.
+
 Modulator
 ---------
 
