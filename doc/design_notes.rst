@@ -332,8 +332,8 @@ DAC pulse charge follows the node voltages
 Loop delay at ss_cold after the vcm tap
    With vcm at 0.54 vdd the DAC outputs sit 72 mV higher at ss_cold, the
    on switch has less gate drive, and the loop delay from the comparator's
-   sampling instant grew from 10.18 to 10.21 ns at -40 C. The eld bench
-   gives 0.2099 ns from T at ss_cold and -40 C against the 0.2 ns of the
+   sampling instant moved from 0.178 to 0.210 ns from T. The eld bench
+   gives 10.21 ns, 0.2099 ns from T, at ss_cold and -40 C against the 0.2 ns of the
    loop_delay row (0.1989 ns at 85 C), and 0.1564 ns at tt. The excess
    loop delay is 0.424 ns at ss_cold. A 17-unit DAC alone, steered at its
    enable edge, reached 50% of its step 320 ps after the edge with its
