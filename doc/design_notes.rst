@@ -172,12 +172,13 @@ OTA tails starved of current at ss_cold
    span of 0.280, 0.286 and 0.276 V at tt, ss_cold and ff_hot (1 mV steps)
    and G of 829, 769 and 912 uS in the span bench's units. The loop's
    worst state is a1 at every corner, at 59.4, 57.0 and 61.0% of the
-   0.280 V span at tt, ss_cold and ff_hot, with notches of 25.1, 24.2 and
+   span read by the loop bench (0.280, 0.280 and 0.270 V in 10 mV steps)
+   at tt, ss_cold and ff_hot, with notches of 25.1, 24.2 and
    27.5 dB (loop bench, schematic, after trim). At ss_cold and 45% and
    55% clock duty it is 64.1 and 62.2%, the tone sits 0.63 and 0.49 dB
    from its duty-corrected level, and the notch is 20.5 and 24.3 dB (duty
    bench). Power at tt is 4.57 mW. Both resonators trim within 0.47% at
-   f codes 24 to 25, 8 to 9 and 49 to 50, with untrimmed f0 at mid code
+   f codes 24 to 25, 8 to 9 and 50, with untrimmed f0 at mid code
    -6.9, -22.5 and +15.9%, and the common-mode loops keep at least 60.6,
    60.8 and 57.0 degrees (trim and stability benches).
 
