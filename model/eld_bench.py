@@ -35,11 +35,12 @@ EDGE_SPACING = 20e-12
 EDGE_WINDOW = (-0.3e-9, 1.6e-9)
 
 # settling of the driver rails, then the measured decisions; the DAC's two-section
-# driver rail settles to 2 mV about 800 ns after the clock starts at ss_cold
-SETTLING_CYCLES = 60
+# driver rail was 2.5 mV from its settled value 900 ns after the clock started at ff
+# with high resistors and 85 C
+SETTLING_CYCLES = 80
 MEASURED_FIRST = SWEEP_FIRST + SWEEP_CYCLES + SETTLING_CYCLES
 MEASURED_CYCLES = 4
-SETTLE_SECONDS = 900e-9
+SETTLE_SECONDS = 1.1e-6
 PRE_CYCLES = 3
 
 DECISION_VOLTS = 5e-3

@@ -10,12 +10,12 @@ from . import ngspice
 BIAS_NODESETS = {
     "xbias.start": 1.78, "xbias.charged": 1.8, "xbias.charging": 0, "xbias.degen": 0.076,
     "xbias.ngate": 0.72, "xbias.pgate": 1.02, "xbias.mirror": 1.12, "xbias.tail": 0.59,
-    "xbias.drive": 1.15, "xbias.comp": 1.15, "xbias.ref": 1.2, "xbias.forced": 1.2,
-    "xbias.sense": 1.2, "xbias.dref": 0.66, "xbias.nref": 0.72,
+    "xbias.drive": 1.15, "xbias.comp": 1.15, "xbias.ref": 0.72, "xbias.forced": 0.72,
+    "xbias.sense": 0.72, "xbias.dref": 0.66, "xbias.nref": 0.72,
     "nbias": 0.72, "dbias": 0.66, "vcm": 0.9,
 }
 # half the running values at tt
-RUNNING = {"xbias.degen": 0.037, "xbias.forced": 0.6}
+RUNNING = {"xbias.degen": 0.037, "xbias.forced": 0.36}
 CM_ERROR = 0.15
 NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.#()]+)\s*=\s*([-+0-9.eE]+)\s*$")
 MIN_NODES = 100

@@ -26,7 +26,7 @@ LEVEL = 0.9
 # half the design value at tt: a reference stuck near zero would still meet 90% of its own final value
 FLOORS = {
     "core": 0.037,      # v(degen), 5 uA on Rcore
-    "dac": 0.6,         # v(forced), 1.2 V across Rdac
+    "dac": 0.36,        # v(forced), 0.72 V across Rdac
     "nbias": 1.0e-3,    # 205 unit gates at 10 uA
     "dbias": 80e-6,     # 41 DAC units at 4 uA
 }
