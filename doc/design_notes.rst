@@ -740,40 +740,54 @@ corner, and the input transconductor's 47.3 dB at full scale and ss_cold
 is the largest distortion figure. Both must be confirmed in the
 behavioural model.
 
-The budget takes the tone as 0.25 V peak. The loop bench reads full scale
-as 0.514, 0.473 and 0.508 V at tt, ss_cold and ff_hot (schematic, after
-trim), so a tone at -6 dBFS of the modulator's own full scale is 0.5 dB
-smaller at ss_cold and 0.2 and 0.1 dB larger at tt and ff_hot, for margins
-of about 5.7, 6.5 and 6.2 dB at ss_cold, tt and ff_hot.
-The thermal term is an estimate from .noise on the open modulator with its
-DACs split, not a simulation of the running loop.
+The budget takes the tone as 0.25 V peak. On the revision with the clkgen
+replica and the longer DAC tail-bias filter the loop bench reads full
+scale as 0.510, 0.478 and 0.518 V at tt, ss_cold and ff_hot (schematic,
+after trim), so a tone at -6 dBFS of the modulator's own full scale is
+0.4 dB smaller at ss_cold and 0.2 and 0.3 dB larger at tt and ff_hot, for
+margins of about 5.8, 6.5 and 6.4 dB at ss_cold, tt and ff_hot. ss_cold
+misses the 6 dB aim by 0.2 dB and stands in ``signoff/pending``. The
+noise and distortion columns are from the revision before those two
+changes. On the revision with them the noise bench gives 241.3, 228.6 and
+242.9 nV/rtHz and the same HD3 figures within 0.1 dB. The thermal term is
+an estimate from .noise on the open modulator with its DACs split, not a
+simulation of the running loop.
 
 Crossed corners
 ---------------
 
 Each block's shortest bench was run once, outside CI, at the crossed corners
-of ``corners/crossed.toml`` with ``make crossed`` (schematic, after trim, no
-mismatch). The trim and stability runs were made on the design before the
-DAC reference changes above, which they do not depend on. The eld runs are
-of the revision before the DAC tail-bias filter change, which does not move
-the clock or the DAC switching, and the startup and dac runs are of the
-revision with it (``signoff sim corners/crossed.toml startup`` and ``dac``).
+of ``corners/crossed.toml`` (``signoff sim corners/crossed.toml trim startup
+stability dac eld``, schematic, after trim, no mismatch) on the revision
+with the tracking bias, the clkgen replica of the DAC latch and the longer
+DAC tail-bias filter.
 
 ================ ============ ============= ============ ============ ============ ============
 corner           f0 error     CMFB margin   settling     eld, worse   loop delay   steered k4h
                  worst (%)    least (deg)   worst (us)   temp (ns)    error (ns)   DAC (%/V)
 ================ ============ ============= ============ ============ ============ ============
-ff, 1.7 V, 85 C  0.34         71.6          3.85         0.303        0.180        0.14
-ss, 1.9 V, -40 C 0.52         65.9          2.66         0.335        0.166        0.17
-ss, R and C low  0.23         98.5          3.53         0.446        0.218        0.49
-ff, R and C high 0.40         61.2          3.36         0.265        0.168        0.25
-sf               0.35         61.1          2.76         0.309        0.189        0.18
-fs               0.33         85.0          2.04         0.314        0.140        0.09
+ff, 1.7 V, 85 C  0.27         56.3          2.43         0.254        0.058        0.27
+ss, 1.9 V, -40 C 0.52         64.9          2.30         0.323        0.084        0.12
+ss, R and C low  1.09         no figure     2.67         0.408        0.102        0.49
+ff, R and C high 0.34         62.2          2.11         0.218        0.046        0.25
+sf               0.34         62.6          2.41         0.264        0.069        0.15
+fs               0.44         57.2          1.96         0.312        0.068        0.22
 ================ ============ ============= ============ ============ ============ ============
 
-One figure misses a row there, and it stands in ``signoff/pending``. At
-slow nmos with low passives the loop delay is 0.218 ns from T at 85 C
-against the 0.2 ns of the loop_delay row, because the clkgen replica does
-not follow the DAC latch stage there. At the same corner the steered k4h
-DAC's current moved 1.74% per volt of vdd at 25 MHz against 0.7%, and the
-longer tail-bias filter of the DAC unit brought it to 0.49% (note above).
+Two figures miss at slow nmos with low passives (1.7 V, -40 C), and both
+stand in ``signoff/pending``. The untrimmed f0 there is 27.6% and 28.3%
+high, both resonators trim to the last f code (63), and resonator 2 stays
+1.09% above 25 MHz. On the previous bias, whose nbias was constant-gm, the
+same corner trimmed within 0.23%, so the tail current that now follows the
+DAC reference over a low resistor raises G beyond the array's range. The
+stability bench stops on resonator 1's node B, whose common-mode loop gain
+at 10 kHz is 1660 at 162 degrees, so the bench finds no negative feedback
+to measure a margin from. The common mode of every node sits within 2 mV
+of vcm at the operating point, and whether the loop is unstable or its
+reading wraps, as at ss_cold with vcm at vdd/2 (note above), was not
+found. The loop delay of 0.218 ns that this corner gave before the clkgen
+replica copied the DAC latch is now 0.102 ns, and the steered DAC's
+1.74 %/V is 0.49 %/V with the longer tail-bias filter. The eld bench at
+fast nmos with high passives and 85 C first stopped with a driver rail
+2.5 mV from its settled value after 900 ns; it now waits 80 cycles
+(1.1 us), and the rails are within 1.2 mV there.

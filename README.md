@@ -15,7 +15,7 @@ The loop is the fs/4 structure derived from a second-order lowpass prototype by 
                           k4r (RZ)  k4h (HRZ)                   k2r (RZ)  k2h (HRZ) <----+ rz  + hz
                            7 units   17 units                    3 units   14 units
  clk --> clkgen (clk, clkb, comparator clock through a replica of the latch-to-DAC delay)
- bias: constant-gm reference (nbias), DAC reference (dbias, vdd fraction over res_high_po), vcm
+ bias: constant-gm core, DAC reference (the core diode's gate voltage over res_high_po) for dbias and nbias, vcm at 0.54 vdd
 ```
 
 Each node A also carries unbiased copies of the other node A's transconductor ports (node A2 a biased copy of the coupler's input), so both resonators see the same load and trim to the same codes.
