@@ -667,7 +667,8 @@ Steered DAC current at slow nmos with low resistors
    into 1.09 uA/V of the 1.37 uA/V. The two sections are now 300 kohm each
    in place of 100 kohm, with the same 0.5 pF, and give 0.49 %/V there.
    At tt, ss_cold and ff_hot the figure is 0.18, 0.16 and 0.21 %/V against
-   0.20, 0.42 and 0.51. It does not fall further, because the node A
+   0.20, 0.42 and 0.51 (on the revision before the tracking bias, which
+   gives 0.12, 0.25 and 0.25 %/V in the clean-clone CI run). It does not fall further, because the node A
    ripple (15 to 17 mV/V) drives about 100 fF of switch and dummy
    capacitance on each output of the 17-unit DAC. Start-up at ss_cold takes
    3.10 us against 2.76 us (startup bench).

@@ -30,11 +30,12 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - With a constant-gm reference for the DACs, full scale moves by 2 to 5 dB
        over corners.
      - serious
-     - The DAC unit current is a fraction of vdd across a res_high_po resistor,
-       the kit type of the input transconductor's degeneration.
-     - loop bench prints ``fullscale_v`` at every corner: 0.473, 0.430 and
-       0.502 V at tt, ss_cold and ff_hot (schematic, after trim). ss_cold is
-       1.3 dB low and listed in ``signoff/pending``
+     - The DAC unit current is the core diode's gate voltage across a
+       res_high_po resistor, the kit type of the input transconductor's
+       degeneration, so neither follows vdd.
+     - loop bench prints ``fullscale_v`` at every corner: 0.510, 0.478 and
+       0.518 V at tt, ss_cold and ff_hot (schematic, after trim), within
+       0.4 dB of 0.5 V
    * - R3
      - With unit coupling, resonator 2 swings about three times as far as
        resonator 1.
@@ -42,7 +43,7 @@ or signoff run that covers the case, or says that nothing covers it yet.
      - The coupling transconductor and k2r, k2h are scaled together so that
        both resonators peak alike. The bitstream is unchanged.
      - loop bench prints the peak of every state at every corner. The worst
-       state is 53.6, 73.0 and 48.5% of the OTA linear span at tt, ss_cold
+       state is 53.7, 61.7 and 56.5% of the OTA linear span at tt, ss_cold
        and ff_hot (schematic, after trim)
    * - R4
      - A noise aim of 30 nV/rtHz cannot coexist with the state swing.
@@ -169,7 +170,9 @@ README.
        rails had not settled.
      - moderate
      - The eld bench is the top level cut only at the quantizer input and
-       the DAC outputs, and measures after 310 ns.
+       the DAC outputs. It measures after 80 cycles, once every DAC driver
+       rail is within 2 mV of its settled value, and forces time points
+       every 20 ps around the measured clock edges.
      - eld bench, row eld
    * - V5
      - Loop delay and race margin gated nothing, and the delay was timed
@@ -183,7 +186,8 @@ README.
      - moderate
      - Breakpoints 60 ps apart fill every regeneration window, and a run in
        which a decision has not resolved half a period after its clock edge
-       fails.
+       fails. The run at tt took 777 CPU seconds alone on this revision, over
+       its 10-minute aim (listed in ``signoff/pending``).
      - loop bench at every corner
    * - V7
      - The DAC switches broke before they made.
@@ -218,16 +222,20 @@ README.
    * - W2
      - The duty range breaks the headroom row at ss_cold.
      - serious
-     - Not resolved. No duty-cycle corrector was built, and the swing at
-       ss_cold and 50% duty is about 73% of the OTA's linear span, above
-       the 61% that the duty range needs. The loop runs at both duty limits
-       at ss_cold, and the rows that miss stand in ``signoff/pending`` with
-       their figures.
+     - The OTA tails and every nbias consumer now follow the DAC reference,
+       and vcm sits at 0.54 vdd, so the OTA's linear span at ss_cold is
+       0.28 V against 0.20 V and the swing at ss_cold and 50% duty is 61.7%
+       of it. At 45% and 55% duty the loop gives 64.0 and 61.5%, with the
+       tone 0.30 and 0.39 dB from its duty-corrected level. No duty-cycle
+       corrector was built.
      - duty bench, rows duty_notch, duty_headroom and duty_tone
    * - W3
      - A 6-bit array could not cover the spread with unequal node A loads.
      - moderate
-     - Node A loads are equal within 0.6 to 0.9% of f0, and the array leaves
-       5.6 to 5.8% beyond the trimmed codes at ss_cold and ff_hot, with
-       steps of at most 1.4%.
+     - Node A loads are equal within 0.6 to 0.9% of f0, and the steps are
+       at most 1.4%. With the tracking bias the trimmed codes are 24 to 25,
+       8 to 9 and 50 of 0 to 63 at tt, ss_cold and ff_hot. At the crossed
+       corner of slow nmos with low passives both resonators need more than
+       code 63, and resonator 2 stays 1.09% high (listed in
+       ``signoff/pending``).
      - trim bench, row f0

@@ -26,38 +26,38 @@ Every figure below is from the schematic in ngspice, after trim except the untri
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| noise-shaping notch at fs/4, 360 cycles at -6 dBFS (dB) | 25.2 | 26.8 | 21.3 | at least 15 | loop |
-| tone level for a -6 dBFS input (dBFS) | -5.54 | -4.71 | -6.06 | | loop |
-| full scale (V peak differential) | 0.473 | 0.430 | 0.502 | 0.5 within 1 dB (aim) | loop |
-| peak state over the OTA linear span (%) | 53.6 | 73.0 | 48.5 | at most 80 | loop |
-| power (mW) | 4.38 | 2.96 | 6.29 | at most 5 at tt | loop |
-| f0 error after trim, worst resonator (%) | 0.37 | 0.22 | 0.34 | at most 1 | trim |
-| untrimmed f0 at mid code, worst resonator (%) | -7.4 | -27.0 | +20.8 | reported | trim |
-| Q at the trimmed code, lowest resonator | 60 | 60 | 56 | 25 to 250 | resonator_q |
-| ringing decay over 360 cycles, least (dB) | 27.9 | 20.7 | 22.8 | at least 3 | resonator_q |
-| supply rejection, worst of 5 DAC states and 20 mismatch samples (dB) | 47.2 | 40.7 | 41.2 | at least 34 (stretch 46) | psrr |
-| steered k4h DAC current against vdd at 25 MHz (%/V) | 0.20 | 0.42 | 0.51 | at most 0.7 (project) | dac |
-| excess loop delay, worse of -40 and 85 C (ns) | 0.298 | 0.417 | 0.261 | at most 1.0 | eld |
-| loop delay from the sampling instant, distance from 10 ns (ns) | 0.156 | 0.178 | 0.164 | at most 0.2 (project) | eld |
-| DAC window race margin, least (ns) | 0.282 | 0.382 | 0.226 | above 0 (project) | eld |
-| CMFB and reference loop phase margin, least (deg) | 56.2 | 59.6 | 50.2 | at least 45 | stability |
-| reference settling after a supply ramp (us) | 1.99 | 2.76 | 1.50 | at most 5 | startup |
-| resonator 1 input noise at 25 MHz, an estimate from .noise (nV/rtHz) | 238 | 218 | 246 | | noise |
-| thermal SNR of a 0.25 V tone in 1 MHz, from the same estimate (dB) | 57.4 | 58.2 | 57.1 | | noise |
+| noise-shaping notch at fs/4, 360 cycles at -6 dBFS (dB) | 23.8 | 26.9 | 24.1 | at least 15 | loop |
+| tone level for a -6 dBFS input (dBFS) | -6.20 | -5.63 | -6.33 | | loop |
+| full scale (V peak differential) | 0.510 | 0.478 | 0.518 | 0.5 within 1 dB (aim) | loop |
+| peak state over the OTA linear span (%) | 53.7 | 61.7 | 56.5 | at most 80 | loop |
+| power (mW) | 4.57 | 3.91 | 5.47 | at most 5 at tt | loop |
+| f0 error after trim, worst resonator (%) | 0.47 | 0.46 | 0.39 | at most 1 | trim |
+| untrimmed f0 at mid code, worst resonator (%) | -6.9 | -22.5 | +15.9 | reported | trim |
+| Q at the trimmed code, lowest resonator | 61 | 57 | 59 | 25 to 250 | resonator_q |
+| ringing decay over 360 cycles, least (dB) | 27.8 | 30.4 | 29.7 | at least 3 | resonator_q |
+| supply rejection, worst of 5 DAC states and 20 mismatch samples (dB) | 45.8 | 42.0 | 45.0 | at least 34 (stretch 46) | psrr |
+| steered k4h DAC current against vdd at 25 MHz (%/V) | 0.12 | 0.25 | 0.25 | at most 0.7 (project) | dac |
+| excess loop delay, worse of -40 and 85 C (ns) | 0.288 | 0.418 | 0.256 | at most 1.0 | eld |
+| loop delay from the sampling instant, distance from 10 ns (ns) | 0.083 | 0.099 | 0.090 | at most 0.2 (project) | eld |
+| DAC window race margin, least (ns) | 0.278 | 0.378 | 0.223 | above 0 (project) | eld |
+| CMFB and reference loop phase margin, least (deg) | 60.6 | 60.8 | 57.0 | at least 45 | stability |
+| reference settling after a supply ramp (us) | 2.10 | 2.83 | 1.60 | at most 5 | startup |
+| resonator 1 input noise at 25 MHz, an estimate from .noise (nV/rtHz) | 241 | 229 | 243 | | noise |
+| thermal SNR of a 0.25 V tone in 1 MHz, from the same estimate (dB) | 57.3 | 57.8 | 57.2 | | noise |
 
 At the duty limits the loop runs at ss_cold only (duty bench, same run):
 
 | figure | 45% duty | 55% duty | limit |
 |---|---|---|---|
-| notch at fs/4 (dB) | 24.6 | 21.5 | at least 15 |
-| peak state over the OTA linear span (%) | 87.5 | 77.9 | at most 80 |
-| tone against its duty-corrected level (dB) | 1.34 | 1.42 | at most 1 |
+| notch at fs/4 (dB) | 23.3 | 21.7 | at least 15 |
+| peak state over the OTA linear span (%) | 64.0 | 61.5 | at most 80 |
+| tone against its duty-corrected level (dB) | 0.30 | 0.39 | at most 1 |
 
 The SNDR row (model, 65,536 samples) and the model's agreement with the transistor loop wait for the behavioural model. The supply-rejection row is held to the schematic until resonator 1 is drawn and extracted. Items not met or not built are listed in `signoff/pending` with their figures.
 
-The whole run took 56 minutes on 8 cores, with other simulations sharing the machine, against a 30-minute aim. The loop bench at tt takes about 12 CPU minutes (trim, then 11 minutes of transient), over its 10-minute aim: the DAC cell's latch drivers and filters made every step dearer, and the breakpoints that bound the step while the comparator regenerates add about a fifth. Both are listed in `signoff/pending`.
+The whole clean-clone run of `.ci/run` took 43 minutes on this machine's 8 cores with nothing else running (2,260 s for the benches, 280 s for the planted fault), against a 30-minute aim, and is listed in `signoff/pending`. With eight benches at once each takes about 1.8 times its time alone, and the five 360-cycle loop runs start last, because signoff takes the benches in the order of the rows. The loop bench at tt took 777 CPU seconds alone on this revision (702 s of transient, 153,555 Newton iterations over 36,141 time points) and 830 s in the CI run, against a 10-minute aim. The same deck's iteration count ran in 565 s of transient earlier the same day, so this machine's speed varies by more than a fifth, and the aim is not shown met; it stays in `signoff/pending`.
 
-A 10 mV supply tone at 25.1 MHz was run once at tt outside CI (`signoff sim signoff/bandpass.toml loop --corner tt --at supply_tone=0.01`). No spur was resolved in the 300-sample record: the bins on either side of the tone's main lobe moved by under 2.5 dB, while the bins further out moved by up to 8 dB and the notch read 22.0 dB against 25.2 dB without the tone. A spur about 75 dB under the tone, as the supply rejection at tt predicts, is below what this record can show.
+A 10 mV supply tone at 25.1 MHz was run once at tt outside CI (`signoff sim signoff/bandpass.toml loop --corner tt --at supply_tone=0.01`) on the revision before the tracking bias and the clkgen replica of the DAC latch. No spur was resolved in the 300-sample record: the bins on either side of the tone's main lobe moved by under 2.5 dB, while the bins further out moved by up to 8 dB and the notch read 22.0 dB against 25.2 dB without the tone. A spur about 75 dB under the tone, as the supply rejection at tt predicts, is below what this record can show.
 
 ## Getting started
 
