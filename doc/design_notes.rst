@@ -367,12 +367,16 @@ Loop delay at ss_cold after the vcm tap
    With vcm at 0.54 vdd the DAC outputs sit 72 mV higher at ss_cold, the
    on switch has less gate drive, and the loop delay from the comparator's
    sampling instant moved from 0.178 to 0.210 ns from T. The eld bench
-   gives 10.21 ns, 0.2099 ns from T, at ss_cold and -40 C against the 0.2 ns of the
-   loop_delay row (0.1989 ns at 85 C), and 0.1564 ns at tt. The excess
+   gives 10.21 ns, 0.2099 ns from T, at ss_cold and -40 C against the
+   0.2 ns of the loop_delay row (0.1989 ns at 85 C), and 0.1564 ns at tt
+   (schematic, after trim, before the clkgen replica change). The excess
    loop delay is 0.424 ns at ss_cold. A 17-unit DAC alone, steered at its
    enable edge, reached 50% of its step 320 ps after the edge with its
    outputs at 0.922 V and 300 ps at 0.85 V (ss_cold, 20 ps steps). It was
-   not mended in this revision.
+   not mended on its own. The clkgen replica of the DAC latch (note above)
+   was merged with it, and on the merged design the loop delay error at
+   ss_cold is 0.099 ns at -40 C and 0.057 ns at 85 C (eld bench,
+   schematic, clean-clone CI run).
 
 Modulator
 ---------
@@ -481,7 +485,9 @@ Ringing shortened by gear integration
    decay within 0.01 dB at tt in half the CPU time.
    At 0.5 ns steps the decay of resonator 2 at ss_cold is 20.68 dB against
    20.69 dB at 0.25 ns (1 ns steps give 20.60 dB), for half the CPU time
-   again (48 s against 94 s a ring), so the bench now steps at 0.5 ns.
+   again (48 s against 94 s a ring), so the bench now steps at 0.5 ns
+   (the resonator_q bench's ringing deck rerun at each step, schematic,
+   after trim, on the revision before the tracking bias).
 
 Comparator frozen by coarse steps in the loop run
    At 0.2 ns steps gear integration damps the StrongARM's growing mode, so
