@@ -7,8 +7,8 @@ import numpy as np
 
 from . import ngspice, operating_point, toplevel
 from .ngspice import Corner
-from .resonator_bench import (DIFFERENTIAL_ERROR, MID_F, MID_Q, NODES, STATE_NODES, fixture,
-                              loop_states, nodesets, trim_resonator)
+from .resonator_bench import (DIFFERENTIAL_ERROR, MID_F, MID_Q, NODES, SPLIT, STATE_NODES,
+                              fixture, loop_states, nodesets, trim_resonator)
 
 F_TEST = 25e6
 FIGURE = re.compile(r"^(signal|supply)_(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -18,15 +18,19 @@ CHECKED = ("vcm", *operating_point.RUNNING, *(node for pair in STATE_NODES for n
 
 def dac_currents(netlist: toplevel.Netlist) -> list:
     """Control lines that keep each DAC's whole current, read at the all-split operating point."""
-    lines = ["op", "set split_plot = $curplot", "setplot const"]
+    lines = ["set split_plot = $curplot", "setplot const"]
     for dac in netlist.instances_of("dac"):
         meters = [f"{{$split_plot}}.vmeter_{dac.name}_{port}#branch" for port in ("outp", "outn")]
         lines.append(f"let whole_{dac.name} = {' + '.join(meters)}")
-    return lines
+    return lines + ["setplot $split_plot"]
 
 
 def state_lines(netlist: toplevel.Netlist, state, vdd: float) -> list:
-    """Control lines that set one DAC state, cancel its differential DC current and run both .ac."""
+    """Control lines that set one DAC state, cancel its differential DC current and run both .ac.
+
+    Every .ac solves the state's operating point afresh, so the checks read
+    the one kept from the signal .ac instead of solving it a third time.
+    """
     lines = [f"alter vclock dc={vdd if state.clock_high else 0}"]
     excess = {node: [] for pair in NODES.values() for node in pair}
     for dac in netlist.instances_of("dac"):
@@ -43,12 +47,6 @@ def state_lines(netlist: toplevel.Netlist, state, vdd: float) -> list:
         lines += [f"let excess_{node} = 0 {' '.join(terms)}",
                   f"alter ibalance_{node} dc = $&excess_{node}"]
 
-    # each state's own operating point, checked before its .ac
-    lines.append("op")
-    for node in CHECKED:
-        tag = node.replace(".", "_")
-        lines += [f"let node_{tag} = v({node})", f'echo "node_{state.name}_at_{node} = $&node_{tag}"']
-
     p, n = NODES[1]
     for kind, signal, supply in (("signal", 0.5, 0), ("supply", 0, 1)):
         lines += [
@@ -59,6 +57,17 @@ def state_lines(netlist: toplevel.Netlist, state, vdd: float) -> list:
             f"let gain = mag(v({p}) - v({n}))",
             f'echo "{kind}_{state.name} = $&gain"',
         ]
+        if kind != "signal":
+            continue
+
+        # the operating point that the signal .ac solved
+        lines.append("setplot previous")
+        if state is SPLIT:
+            lines += dac_currents(netlist)
+        for node in CHECKED:
+            tag = node.replace(".", "_")
+            lines += [f"let node_{tag} = v({node})",
+                      f'echo "node_{state.name}_at_{node} = $&node_{tag}"']
     return lines
 
 
@@ -70,7 +79,9 @@ def psrr_deck(corner: Corner, codes: dict) -> tuple:
         f"vdd vdd 0 dc {corner.vdd}", f"vdd vdd 0 dc {corner.vdd} ac 0")
     # a steered DAC's latch flips from its split state, which can take direct
     # iteration past its default 100 steps
-    control = [".option klu itl1=500", ".control", "set num_threads=1", *dac_currents(netlist)]
+    control = [".option klu itl1=500 keepopinfo", ".control", "set num_threads=1"]
+    if states[0] is not SPLIT:
+        raise toplevel.NetlistError("the all-split state must come first")
     for state in states:
         control += state_lines(netlist, state, corner.vdd)
     control += [".endc", ".end"]

@@ -179,6 +179,9 @@ def session(corner: Corner) -> ngspice.Session:
         deck = fixture(corner) + "\n" + nodesets(corner) + "\n.option klu\n.end\n"
         _SESSIONS[key] = ngspice.Session(deck, corner.workdir / "sweeps", "fixture")
         atexit.register(_SESSIONS[key].close)
+        # the responses read these nets alone, and each .ac point otherwise stores every node
+        nets = sorted({"inp", "inn", *(net for pair in NODES.values() for net in pair)})
+        _SESSIONS[key].command(["save " + " ".join(f"v({net})" for net in nets)])
     return _SESSIONS[key]
 
 
