@@ -489,6 +489,26 @@ Ringing shortened by gear integration
    (the resonator_q bench's ringing deck rerun at each step, schematic,
    after trim, on the revision before the tracking bias).
 
+Supply-rejection bench over its CPU time
+   The psrr bench took about 65 s of CPU a sample at tt (2 samples,
+   schematic, machine shared), the largest share of CI. Three ngspice
+   processes each spent 3.3 s loading the deck, the guided operating point
+   took 2,000 Newton iterations through gmin stepping, and each .ac solves
+   its operating point afresh from the junction guesses. While the
+   nodesets are held, every iteration costs about 25 ms instead of 1.6 ms,
+   because ngspice clears the row of each of the 362 nodeset nodes by
+   searching all 3,140 equations. Each state solved its operating point
+   three times (once for the checks and once in each .ac), 1,066 held
+   iterations in all. The checks now read the operating point that the
+   signal .ac keeps (option keepopinfo), and the DAC currents come from
+   the split state's, which leaves 668 iterations. The trim sweeps store
+   only the six nets the responses read, which cut their .ac time from
+   13.1 s to 8.9 s. Every printed value, each state's gains and node
+   voltages included, is unchanged, and a sample takes about 49 s
+   (psrr, tt, 2 samples). Giving the DAC nodes nodesets as well would
+   cut the held iterations to 7 in the split state, but the steered
+   states then fall back to gmin stepping, and the split state's .ac
+   lands 0.07 dB away from the free-latch solution.
 Comparator frozen by coarse steps in the loop run
    At 0.2 ns steps gear integration damps the StrongARM's growing mode, so
    an input of 2 uV stayed balanced for the whole half period at ff_hot

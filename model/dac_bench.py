@@ -116,23 +116,60 @@ def balance_lines(corner: Corner, dut: str, steered: list, currents: dict, scale
     return lines
 
 
-def operating_point(corner: Corner, dut: str, polarity: int) -> dict:
-    """Sink currents of the steered DACs at the held-open operating point."""
-    lines, steered = fixture(corner, dut, polarity, clocked=False)
+def window_figures(corner: Corner, dut: str, polarities) -> dict:
+    """Sink currents, steered DC current and 25 MHz supply ripple of every DAC in dut's window.
+
+    The DACs sharing a window are steered together, so one held-open
+    fixture serves all of them, and each polarity is set on it by alter.
+    Returns {polarity: (currents, {name: (steady, ripple)})}.
+    """
+    lines, steered = fixture(corner, dut, polarities[0], clocked=False)
+    lines += balance_lines(corner, dut, steered, {name: (0.0, 0.0) for name in steered}, 1.0)
+    deck = "\n".join(lines + [free_dacs(corner), ITERATIONS + " keepopinfo", ".end"]) + "\n"
+    workdir = corner.workdir / "dac" / dut
+    run = ngspice.Session(deck, workdir, "window")
+    try:
+        return {polarity: steered_state(corner, run, steered, polarity) for polarity in polarities}
+    finally:
+        run.close()
+
+
+def steered_state(corner: Corner, run: ngspice.Session, steered: list, polarity: int) -> tuple:
+    vdd = corner.vdd
     names = [m for name in steered for m in meter_names(name)]
-    control = [ITERATIONS, ".control", "set num_threads=1", "op",
-               "print " + " ".join(f"i(v{m})" for m in names) + " > currents.txt",
-               ".endc", ".end"]
-    nodes = free_dacs(corner)
-    deck = "\n".join(lines + [nodes] + control) + "\n"
-    workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
-    direct(ngspice.run(deck, workdir, "operating_point"))
-    values = read_prints(workdir / "currents.txt")
+    levels = []
+    for e in Netlist.read().instances_of("dac"):
+        levels += [f"alter v{e.name}_d dc={vdd * polarity:.4g}",
+                   f"alter v{e.name}_db dc={vdd * (1 - polarity):.4g}"]
+    zero = [f"alter ibal{name} dc=0" for name in steered]
+    currents_file = f"currents_{polarity}.txt"
+    direct(run.command(levels + zero + [
+        "op", "print " + " ".join(f"i(v{m})" for m in names) + f" > {currents_file}",
+        "destroy all"]))
+    values = read_prints(run.workdir / currents_file)
     currents = {}
     for name in steered:
         p, n = meter_names(name)
         currents[name] = (values[f"i(v{p})"], values[f"i(v{n})"])
-    return currents
+
+    # the .ac solves the balanced operating point and keeps it, so the steady current is read there
+    balance = [f"alter {line.split()[0]} dc={line.split()[-1]}"
+               for line in balance_lines(corner, steered[0], steered, currents, 1.0)]
+    control = balance + [f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}"]
+    for name in steered:
+        p, n = meter_names(name)
+        control += [f"let ripple = i(v{p}) - i(v{n})", f"wrdata ripple_{name}_{polarity}.txt ripple"]
+    control.append("setplot previous")
+    for name in steered:
+        p, n = meter_names(name)
+        control += [f"let steady = i(v{p}) - i(v{n})", f"wrdata steady_{name}_{polarity}.txt steady"]
+    direct(run.command(control + ["destroy all"]))
+    found = {}
+    for name in steered:
+        steady = ngspice.read_table(run.workdir / f"steady_{name}_{polarity}.txt", 2)[0, 1]
+        table = ngspice.read_table(run.workdir / f"ripple_{name}_{polarity}.txt", 3)
+        found[name] = (steady, complex(table[0, 1], table[0, 2]))
+    return currents, found
 
 
 def direct(log: str) -> None:
@@ -159,27 +196,6 @@ def read_prints(path) -> dict:
     if not values:
         raise ngspice.SimulationError(f"{path.name} holds no values")
     return values
-
-
-def supply_sensitivity(corner: Corner, dut: str, polarity: int, currents: dict) -> tuple:
-    """Steered DC differential current and its 25 MHz change per volt of vdd."""
-    lines, steered = fixture(corner, dut, polarity, clocked=False)
-    lines += balance_lines(corner, dut, steered, currents, 1.0)
-    p, n = meter_names(dut)
-    control = [ITERATIONS, ".control", "set num_threads=1", "op",
-               f"let steady = i(v{p}) - i(v{n})",
-               "wrdata steady.txt steady",
-               f"ac lin 1 {F_TEST:.6g} {F_TEST:.6g}",
-               f"let ripple = i(v{p}) - i(v{n})",
-               "wrdata ripple.txt ripple",
-               ".endc", ".end"]
-    nodes = free_dacs(corner)
-    deck = "\n".join(lines + [nodes] + control) + "\n"
-    workdir = corner.workdir / "dac" / f"{dut}_{polarity}"
-    direct(ngspice.run(deck, workdir, "supply"))
-    steady = ngspice.read_table(workdir / "steady.txt", 2)[0, 1]
-    table = ngspice.read_table(workdir / "ripple.txt", 3)
-    return steady, complex(table[0, 1], table[0, 2])
 
 
 def sensitivity_pct(steady: float, ripple: complex) -> float:
@@ -322,11 +338,21 @@ def worst(values: dict) -> tuple:
 def main() -> int:
     corner = Corner.from_environment()
     print("figures from the schematic netlists, loop held open at the DAC inputs")
+    ports = ports_of(corner.netlist)
+    dacs = Netlist.read().instances_of("dac")
+    window = net_of(Netlist.read().element(UNDER_TEST), "en", ports)
+    others = [e.name for e in dacs if e.name.lower() != UNDER_TEST]
+    other_window = next((e.name for e in dacs if net_of(e, "en", ports) != window), None)
+    if other_window is None:
+        raise ValueError("every DAC shares the window of the one under test")
+    measured = window_figures(corner, UNDER_TEST, (EDGE_POLARITY, 1 - EDGE_POLARITY))
+    measured_other = window_figures(corner, other_window, (EDGE_POLARITY,))
+
     sensitivity = {}
     found = None
     for polarity in (1, 0):
-        currents = operating_point(corner, UNDER_TEST, polarity)
-        steady, ripple = supply_sensitivity(corner, UNDER_TEST, polarity, currents)
+        currents, steered = measured[polarity]
+        steady, ripple = steered[UNDER_TEST]
         sensitivity[polarity] = sensitivity_pct(steady, ripple)
         print(f"{UNDER_TEST} d={polarity}: steered {steady * 1e6:.3f} uA, "
               f"25 MHz ripple {abs(ripple) * 1e9:.2f} nA/V, {sensitivity[polarity]:.4f} %/V")
@@ -339,10 +365,13 @@ def main() -> int:
                   f"tail dip {found['tail_dip_mv']:.2f} mV, charge error {found['charge_error_pct']:.3f} %, "
                   f"driver rail {found['rail']:.3f} V, outp - outn at the edges {found['nodes'] * 1e3:.1f} mV")
 
-    others = [e.name for e in Netlist.read().instances_of("dac") if e.name.lower() != UNDER_TEST]
     for name in others:
-        currents = operating_point(corner, name, EDGE_POLARITY)
-        steady, ripple = supply_sensitivity(corner, name, EDGE_POLARITY, currents)
+        steered = measured[EDGE_POLARITY][1]
+        if name not in steered:
+            steered = measured_other[EDGE_POLARITY][1]
+        if name not in steered:
+            raise ValueError(f"{name} is in neither window")
+        steady, ripple = steered[name]
         print(f"{name} d={EDGE_POLARITY}: steered {steady * 1e6:.3f} uA, "
               f"{sensitivity_pct(steady, ripple):.4f} %/V")
 

@@ -6,8 +6,8 @@ import numpy as np
 
 from . import ngspice, toplevel
 from .ngspice import Corner
-from .resonator_bench import (NODES, SPLIT, fixture, nodesets, sweep_f, sweep_q,
-                              trim_resonator, write_codes)
+from .resonator_bench import (NODES, code_lines, session, sweep_f, sweep_q, trim_resonator,
+                              write_codes)
 from .trim import TrimError, TrimResult, pick_f
 
 PERIOD = 10e-9
@@ -30,39 +30,40 @@ def kick_dac(netlist: toplevel.Netlist, which: int) -> str:
     raise toplevel.NetlistError(f"no RZ DAC on node A of resonator {which}")
 
 
-def ringing_deck(corner: Corner, which: int, codes: dict) -> str:
+def ringing_lines(corner: Corner, which: int, codes: dict) -> list:
+    """Control lines that kick one resonator from the loaded fixture and write its ringing.
+
+    The fixture of the trim sweeps is the ringing deck's own circuit, so the
+    kick is set on it by alter: the trimmed codes, the RZ DAC on node A
+    steered, and its enable pulsed once.
+    """
     vdd = corner.vdd
     netlist = toplevel.Netlist.read()
     dac = kick_dac(netlist, which)
     stop = KICK_START + KICK_SECONDS[which]
-    pulse = (f"pwl(0 0 {KICK_START:.4g} 0 {KICK_START + EDGE:.4g} {vdd} "
-             f"{stop:.4g} {vdd} {stop + EDGE:.4g} 0)")
+    pulse = (f"[ 0 0 {KICK_START:.4g} 0 {KICK_START + EDGE:.4g} {vdd} "
+             f"{stop:.4g} {vdd} {stop + EDGE:.4g} 0 ]")
     lines = []
-    for line in fixture(corner, SPLIT, drive="none", codes=codes).splitlines():
-        name = line.split()[0] if line.strip() else ""
-        if name == f"v{dac}_en":
-            line = f"v{dac}_en {dac}_en 0 {pulse}"
-        elif name == f"v{dac}_d":
-            line = f"v{dac}_d {dac}_d 0 dc {vdd}"
-        elif name == f"v{dac}_db":
-            line = f"v{dac}_db {dac}_db 0 dc 0"
-        lines.append(line)
+    for resonator, (f_code, q_code) in codes.items():
+        lines += code_lines(resonator, f_code, q_code, vdd)
+    lines += [f"alter @v{dac}_en[pwl] = {pulse}",
+              f"alter v{dac}_d dc={vdd}",
+              f"alter v{dac}_db dc=0"]
     p, n = NODES[which]
     lines += [
-        nodesets(corner),
-        "* trapezoidal, because gear's numerical damping would shorten the ringing",
-        ".option method=trap klu",
-        ".control",
-        "set num_threads=1",
-        f"save v({p}) v({n})",
+        # trapezoidal, because gear's numerical damping would shorten the ringing
+        "option method=trap",
         f"tran {STEP:.4g} {CYCLES * PERIOD:.4g} 0 {STEP:.4g}",
         "linearize",
         f"let a = v({p}) - v({n})",
-        "wrdata ring.txt a",
-        ".endc",
-        ".end",
+        f"wrdata ring{which}.txt a",
+        "destroy all",
+        # back to the split state, a constant enable with no breakpoints
+        f"alter @v{dac}_en[pwl] = [ 0 0 ]",
+        f"alter v{dac}_d dc=0",
+        f"alter v{dac}_db dc={vdd}",
     ]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def decay_db(time: np.ndarray, wave: np.ndarray) -> tuple:
@@ -106,10 +107,10 @@ def main() -> int:
         print(f"resonator {which}: f code {r.f_code}, q code {r.q_code}, f0 {r.f0 / 1e6:.4f} MHz")
         print(f"q = {r.q:.2f}")
     trimmed = {which: (r.f_code, r.q_code) for which, r in codes.items()}
+    run = session(corner)
     for which in codes:
-        workdir = corner.workdir / f"ring{which}"
-        ngspice.run(ringing_deck(corner, which, trimmed), workdir, "ring")
-        table = ngspice.read_table(workdir / "ring.txt", 2)
+        run.command(ringing_lines(corner, which, trimmed))
+        table = ngspice.read_table(run.workdir / f"ring{which}.txt", 2)
         fall, early = decay_db(table[:, 0], table[:, 1])
         print(f"resonator {which}: early envelope {early * 1e3:.2f} mV")
         print(f"decay_db = {fall:.3f}")
