@@ -601,7 +601,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=M22
 W=4
 L=2
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -615,12 +615,12 @@ C {lab_pin.sym} 3180 0 0 0 {name=l142 lab=drive}
 C {lab_pin.sym} 3220 30 0 1 {name=l143 lab=dref}
 C {lab_pin.sym} 3220 -30 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 3220 0 0 1 {name=l145 lab=vdd}
-T {four copies of M21, so dref charges the dac units filter capacitors at 16 uA} 3270 -30 0 0 0.2 0.2 {}
+T {eight copies of M21, 34 uA, so dref charges the dac units filter capacitors fast and the degenerated diode settles them within about 0.4 us} 3270 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=M23
-W=4
+W=4.25
 L=1
 nf=1
-mult=4
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -632,9 +632,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3180 200 0 0 {name=l146 lab=dref}
 C {lab_pin.sym} 3220 170 0 1 {name=l147 lab=dref}
-C {lab_pin.sym} 3220 230 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 3220 230 0 1 {name=l148 lab=dstack}
 C {lab_pin.sym} 3220 200 0 1 {name=l149 lab=vss}
-T {four unit devices, 4 uA each at tt, as the dac half tails} 3270 170 0 0 0.2 0.2 {}
+T {sixteen copies of the dac half tail, stack top} 3270 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=C6 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 370 0 1 {name=l150 lab=dbias}
 C {lab_pin.sym} 3200 430 0 1 {name=l151 lab=vss}
@@ -758,3 +758,84 @@ C {lab_pin.sym} 4320 970 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 4320 1030 0 1 {name=l202 lab=dref}
 C {lab_pin.sym} 4320 1000 0 1 {name=l203 lab=vdd}
 T {adds about 15 uA into dref while the timer runs, because the 4 uA reference alone took 7 us to charge the dac units filter capacitors} 4370 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1000 0 0 {name=M29
+W=4.25
+L=1
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3180 1000 0 0 {name=l204 lab=dref}
+C {lab_pin.sym} 3220 970 0 1 {name=l205 lab=dstack}
+C {lab_pin.sym} 3220 1030 0 1 {name=l206 lab=dsrc}
+C {lab_pin.sym} 3220 1000 0 1 {name=l207 lab=vss}
+T {stack bottom, as the dac half tail} 3270 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 1200 0 0 {name=Rdeg W=0.35 L=120 model=res_high_po spiceprefix=X mult=16}
+C {lab_pin.sym} 3200 1170 0 1 {name=l208 lab=dsrc}
+C {lab_pin.sym} 3200 1230 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 3180 1200 0 0 {name=l210 lab=vss}
+T {sixteen copies of the half tail degeneration, so dbias carries its 0.26 V drop} 3250 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 1200 0 0 {name=M30
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 1200 0 0 {name=l211 lab=chargingb}
+C {lab_pin.sym} 4320 1170 0 1 {name=l212 lab=dref}
+C {lab_pin.sym} 4320 1230 0 1 {name=l213 lab=dbias}
+C {lab_pin.sym} 4320 1200 0 1 {name=l214 lab=vdd}
+T {with M24, passes dbias at 1 V, where the nmos alone barely conducts at ss_cold, so its gate needs a full low} 4370 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 1400 0 0 {name=M31
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 1400 0 0 {name=l215 lab=charging}
+C {lab_pin.sym} 4320 1370 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 4320 1430 0 1 {name=l217 lab=chargingb}
+C {lab_pin.sym} 4320 1400 0 1 {name=l218 lab=vdd}
+T {small inverter, a clean low for M30 while charging} 4370 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 1600 0 0 {name=M32
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 1600 0 0 {name=l219 lab=charging}
+C {lab_pin.sym} 4320 1570 0 1 {name=l220 lab=chargingb}
+C {lab_pin.sym} 4320 1630 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 4320 1600 0 1 {name=l222 lab=vss}
+T {small inverter} 4370 1570 0 0 0.2 0.2 {}

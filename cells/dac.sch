@@ -29,7 +29,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {half tail, w=4.25 makes up for the stack body effect} 680 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -400 0 0 {name=l5 lab=gate}
 C {lab_pin.sym} 640 -430 0 1 {name=l6 lab=stacka}
-C {lab_pin.sym} 640 -370 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 640 -370 0 1 {name=l7 lab=srca}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=M3 W=4.25 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {half tail, w=4.25 makes up for the stack body effect} 1520 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 -400 0 0 {name=l13 lab=gate}
 C {lab_pin.sym} 1480 -430 0 1 {name=l14 lab=stackb}
-C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=srcb}
 C {lab_pin.sym} 1480 -400 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 -400 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -451,3 +451,14 @@ C {lab_pin.sym} 1460 1320 0 1 {name=l195 lab=gate}
 C {lab_pin.sym} 1460 1380 0 1 {name=l196 lab=vss}
 T {the latch makes each switch pair make before it breaks, the dummies cancel the gate feedthrough and the} 200 1510 0 0 0.2 0.2 {}
 T {on-side tail capacitance, and the filtered rail and gate bias keep the steered current off vdd at 25 MHz} 200 1540 0 0 0.2 0.2 {}
+T {half tail degeneration} 200 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1750 0 0 {name=R5 W=0.35 L=115.5 model=res_high_po spiceprefix=X mult=1}
+T {about 115k, drops 0.26 V and cuts the half tail's noise current about five-fold, 4% under the bias cell's copy to make up for its mirror's lower drain voltage} 250 1720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 1720 0 1 {name=l197 lab=srca}
+C {lab_pin.sym} 200 1780 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 180 1750 0 0 {name=l199 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 620 1750 0 0 {name=R6 W=0.35 L=115.5 model=res_high_po spiceprefix=X mult=1}
+T {matches R5} 670 1720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1720 0 1 {name=l200 lab=srcb}
+C {lab_pin.sym} 620 1780 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 600 1750 0 0 {name=l202 lab=vss}

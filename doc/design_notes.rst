@@ -20,6 +20,16 @@ DAC reference slow to settle
    took 5.7 us to settle. The precharge now has its own timer of about 2 us
    and a complementary switch pair.
 
+DAC bias slow after the tail degeneration
+   With the degenerated DAC half tails (note below) dbias settles at 1.04 V
+   instead of 0.71 V at ss_cold, and the reference diode's conductance fell
+   about fourfold. The dbias current then took 4.60 us to reach 90% on the
+   fast ramp at ss_cold against the 5 us row (startup bench, schematic).
+   Doubling the reference branch (M22, M23, M29 and Rdeg at 16 copies) gave
+   3.51 us. The NMOS precharge switch M24 barely conducts at 1 V, and a PMOS
+   beside it on the timer's slow ramp did no better, so the PMOS switch M30
+   now takes its gate from a small inverter, and dbias settles in 3.03 us.
+
 Core start delayed on a fast ramp
    On a 10 ns ramp the start node was coupled up through a drain junction,
    which turned the start-up device off, and the core started only after
@@ -239,6 +249,20 @@ DAC half-tail ratio across corners
    Half tails of W=2 L=1 fall in another model bin and gave 0.915 to 1.033 of
    half the W=4 L=1 unit across corners. Two W=4.25 L=1 devices in series
    hold within 0.3%.
+
+DAC tail noise
+   Resonator 1's input noise at ss_cold was 228.6 nV/rtHz, and its two DACs
+   made 15.7% of the output noise power at 25 MHz (noise bench, an estimate
+   from .noise, schematic, after trim). Their half tails ran near weak
+   inversion with their sources on vss. Each half tail now stands on a
+   115.5 um res_high_po (about 115k), which drops 0.26 V and cuts its noise
+   current about fivefold, and the bias cell's reference copy carries the
+   same degeneration. The DACs' share fell to 3.5% and the input noise to
+   213.7 nV/rtHz at ss_cold. The copy's resistors are 120 um, 4% longer
+   than the DAC's, because M22 now sits 0.3 V lower in drain voltage than
+   M21 and lost 2% of its current. The steered k4h current is 0.2% above
+   the previous revision at ss_cold and 0.8% above at tt, and its supply
+   sensitivity fell from 0.121 to 0.094 %/V at tt (dac bench).
 
 Slow DAC settling
    Regular-Vt switches at 0.9 V outputs sat near saturation, the tail node
@@ -726,39 +750,40 @@ that only the behavioural model with their curves can estimate.
 corner   resonator 1   input noise  thermal    input gm     input gm       ota HD3       coupler  total
          codes, Q      (nV/rtHz)    (dB)       HD3, 0.5 V   HD3, 0.25 V    0.25 V        HD3      (dB)
 ======== ============= ============ ========== ============ ============== ============= ======== ========
-tt       24, 3, 79     241          57.3       77.4         86.0           44.5          60.7     56.3
-ss_cold  8, 3, 76      229          57.8       47.3         66.4           45.2          61.4     56.2
-ff_hot   50, 3, 72     243          57.2       59.1         71.7           44.1          58.8     56.1
+tt       24, 3, 92     226.5        57.9       77.4         86.0           44.5          60.7     56.7
+ss_cold  8, 3, 79      213.7        58.4       47.3         66.4           45.2          61.4     56.6
+ff_hot   49, 3, 86     229.3        57.7       59.1         71.7           44.1          58.8     56.5
 ======== ============= ============ ========== ============ ============== ============= ======== ========
 
-HD3 figures are in dB below the fundamental, the coupler's at 0.2 V peak.
-The input transconductor's HD3 does not follow a cubic law at tt (82.0 dB
-at full scale and 81.1 dB at the tone), so its printed IIP3 is only an
-equivalent.
+The table comes from the noise bench at each corner on the revision with
+the degenerated DAC tails (``signoff sim signoff/bandpass.toml noise
+--corner C``, schematic, after trim). HD3 figures are in dB below the
+fundamental, the coupler's at 0.2 V peak. The input transconductor's HD3
+does not follow a cubic law at tt (77.4 dB at full scale and 86.0 dB at
+the tone, where a cubic law puts them 12 dB apart), so its printed IIP3 is
+only an equivalent.
 
-The total leaves 6.1 dB of margin at ff_hot, 6.3 dB at tt and 6.2 dB at
-ss_cold, against the 6 dB aim. Thermal noise still sets it. The input noise
-is more than twice the plan's 100 nV/rtHz. Resonator 1's two OTAs make 60%
-of the output noise power at 25 MHz, mostly their degeneration resistors,
-loads and input pairs, since the tails sit on the degeneration's midpoint.
-The input transconductor gives 14 to 15%, resonator 1's DACs 14 to 15% and
-its qneg cell 10%. The OTA's HD3 at 0.25 V is 44 to 45 dB at every
-corner, and the input transconductor's 47.3 dB at full scale and ss_cold
-is the largest distortion figure. Both must be confirmed in the
+Thermal noise sets the total. The input noise is still more than twice
+the plan's 100 nV/rtHz. Resonator 1's two OTAs make 66 to 69% of the
+output noise power at 25 MHz, mostly their degeneration resistors, loads
+and input pairs, since the tails sit on the degeneration's midpoint. The
+input transconductor gives 16 to 18%, its tails most of it, because they
+sit on its sources for headroom. The qneg cell gives 11 to 12% and
+resonator 1's DACs 3.5 to 3.8%. The OTA's HD3 at 0.25 V is 44 to 45 dB at
+every corner, and the input transconductor's 47.3 dB at full scale and
+ss_cold is the largest distortion figure. Both must be confirmed in the
 behavioural model.
 
-The budget takes the tone as 0.25 V peak. On the revision with the clkgen
-replica and the longer DAC tail-bias filter the loop bench reads full
-scale as 0.510, 0.478 and 0.518 V at tt, ss_cold and ff_hot (schematic,
-after trim), so a tone at -6 dBFS of the modulator's own full scale is
-0.4 dB smaller at ss_cold and 0.2 and 0.3 dB larger at tt and ff_hot, for
-margins of about 5.8, 6.5 and 6.4 dB at ss_cold, tt and ff_hot. ss_cold
-misses the 6 dB aim by 0.2 dB and stands in ``signoff/pending``. The
-noise and distortion columns are from the revision before those two
-changes. On the revision with them the noise bench gives 241.3, 228.6 and
-242.9 nV/rtHz and the same HD3 figures within 0.1 dB. The thermal term is
-an estimate from .noise on the open modulator with its DACs split, not a
-simulation of the running loop.
+The budget takes the tone as 0.25 V peak, while the modulator's own full
+scale moves with the corner. The loop bench at ss_cold on the same
+revision reads full scale as 0.485 V (``signoff sim signoff/bandpass.toml
+loop --corner ss_cold``, schematic, after trim), so a tone at -6 dBFS of
+that full scale is 0.26 dB smaller, for a margin of 6.3 dB there. At tt
+and ff_hot full scale was 0.510 and 0.518 V on the revision before the
+degenerated tails (clean-clone CI run), and the steered DAC current rose
+0.8% at tt with them, so those margins are near 6.9 dB. The thermal term
+is an estimate from .noise on the open modulator with its DACs split, not
+a simulation of the running loop.
 
 Crossed corners
 ---------------
@@ -775,7 +800,7 @@ corner           f0 error     CMFB margin   settling     eld, worse   loop delay
 ================ ============ ============= ============ ============ ============ ============
 ff, 1.7 V, 85 C  0.27         56.3          2.43         0.254        0.058        0.27
 ss, 1.9 V, -40 C 0.52         64.9          2.30         0.323        0.084        0.12
-ss, R and C low  1.09         no figure     2.67         0.408        0.102        0.49
+ss, R and C low  1.09         40, by hand   2.67         0.408        0.102        0.49
 ff, R and C high 0.34         62.2          2.11         0.218        0.046        0.25
 sf               0.34         62.6          2.41         0.264        0.069        0.15
 fs               0.44         57.2          1.96         0.312        0.068        0.22
@@ -787,12 +812,21 @@ high, both resonators trim to the last f code (63), and resonator 2 stays
 1.09% above 25 MHz. On the previous bias, whose nbias was constant-gm, the
 same corner trimmed within 0.23%, so the tail current that now follows the
 DAC reference over a low resistor raises G beyond the array's range. The
-stability bench stops on resonator 1's node B, whose common-mode loop gain
-at 10 kHz is 1660 at 162 degrees, so the bench finds no negative feedback
-to measure a margin from. The common mode of every node sits within 2 mV
-of vcm at the operating point, and whether the loop is unstable or its
-reading wraps, as at ss_cold with vcm at vdd/2 (note above), was not
-found. The loop delay of 0.218 ns that this corner gave before the clkgen
+stability bench stops on resonator 1's node B. Its sweeps were read again
+with a start at 1 Hz on the revision with the degenerated DAC tails
+(``signoff sim corners/crossed.toml stability --corner ss_passives_low``,
+schematic, the sweeps read by a one-off script). The closed-loop
+common-mode impedance of node B is 39.5 ohm at dc and peaks at 2.18 kohm
+near 7 MHz, against 1.65 kohm at 4.5 MHz at ss_cold. With this OTA's own
+CMFB opened, the rest of the resonator presents -60.7 kohm there, so the
+return ratio starts at 180 degrees with one open-loop pole in the right
+half plane, and the bench, which expects a stable open loop, stops. Counted
+by Nyquist's criterion, the loop encircles -1 once counterclockwise and the
+closed loop is stable. It crosses unity near 10 MHz at -140 degrees, a
+40 degree margin against the 45 degree row, and it is conditionally stable,
+with the gain able to fall 10.6 dB before the loop fails. This margin was
+read by hand from the sweeps, not by the bench, and stands in
+``signoff/pending``. The loop delay of 0.218 ns that this corner gave before the clkgen
 replica copied the DAC latch is now 0.102 ns, and the steered DAC's
 1.74 %/V is 0.49 %/V with the longer tail-bias filter. The eld bench at
 fast nmos with high passives and 85 C first stopped with a driver rail

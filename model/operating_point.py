@@ -11,8 +11,8 @@ BIAS_NODESETS = {
     "xbias.start": 1.78, "xbias.charged": 1.8, "xbias.charging": 0, "xbias.degen": 0.076,
     "xbias.ngate": 0.72, "xbias.pgate": 1.02, "xbias.mirror": 1.12, "xbias.tail": 0.59,
     "xbias.drive": 1.15, "xbias.comp": 1.15, "xbias.ref": 0.72, "xbias.forced": 0.72,
-    "xbias.sense": 0.72, "xbias.dref": 0.66, "xbias.nref": 0.72,
-    "nbias": 0.72, "dbias": 0.66, "vcm": 0.9,
+    "xbias.sense": 0.72, "xbias.dref": 1.0, "xbias.nref": 0.72,
+    "nbias": 0.72, "dbias": 1.0, "vcm": 0.9,
 }
 # half the running values at tt
 RUNNING = {"xbias.degen": 0.037, "xbias.forced": 0.36}
