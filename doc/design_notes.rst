@@ -699,6 +699,36 @@ Steered DAC states solved by a transient operating point
    iteration, and gives 0.419 %/V at ss_cold as before, in 105 s against
    566 s.
 
+Eld bench run time
+   The eld bench took 515 to 553 s of CPU a run (tt, ss_cold and ff_hot,
+   two runs at once on the shared machine). 43% of its time points fell in
+   the 80 periods that only let the DAC driver rails settle after the
+   aperture sweep, and the main run repeated the timing run's gmin stepping.
+   The sweep run now starts from the timing run's operating point and stops
+   22 periods after the sweep, and a measuring run of 8 periods starts from
+   a settled state (every node as .ic). Reduced rank extrapolation over the
+   states of the last ten pairs of periods gives that state. Each driver
+   rail node comes from an exponential fitted to its means over pairs of
+   periods, and the rail check requires that fit to hold within 2 mV when
+   its last four periods are left out. The sweep itself is unchanged, so
+   the aperture moves by at most 0.03 ps. The bench takes 33% fewer time
+   points (14,400 against 21,500 at tt and 85 C), and the figures at tt
+   are within 1 ps of the old bench's.
+
+Resonator 2 still ringing at the measured edges
+   A first version of the shortened eld bench moved only the rail nodes and
+   started the measuring run from the sweep run's last point, 0.5 us after
+   the clock started. Resonator 2 still rang there, and the current step of
+   its 3-unit RZ DAC (xd2r) pauses between 0.49 and 0.51 of its swing for
+   about 40 ps, so its 50% crossing jumped by up to 23 ps from cycle to
+   cycle. eld_ns moved by -5.0 and +4.1 ps and loop_delay_error_ns by -4.5
+   and +4.5 ps at tt (-40 and 85 C), and by up to 4.8 ps at ss_cold
+   (eld bench, schematic), while the aperture and race margin held within
+   0.1 ps. From the extrapolated state the four measured cycles repeat
+   within 0.6 ps, as in the old bench after 1.1 us. The eld and loop delay
+   figures therefore depend on xd2r's plateau, and a change of a fraction of
+   a percent in its current can move them by up to 23 ps.
+
 SNDR budget
 -----------
 
@@ -796,5 +826,5 @@ found. The loop delay of 0.218 ns that this corner gave before the clkgen
 replica copied the DAC latch is now 0.102 ns, and the steered DAC's
 1.74 %/V is 0.49 %/V with the longer tail-bias filter. The eld bench at
 fast nmos with high passives and 85 C first stopped with a driver rail
-2.5 mV from its settled value after 900 ns; it now waits 80 cycles
-(1.1 us), and the rails are within 1.2 mV there.
+2.5 mV from its settled value after 900 ns; it then waited 80 cycles
+(1.1 us), and the rails were within 1.2 mV there.

@@ -34,14 +34,18 @@ BREAK_WINDOW = (-0.1e-9, 0.6e-9)
 EDGE_SPACING = 20e-12
 EDGE_WINDOW = (-0.3e-9, 1.6e-9)
 
-# settling of the driver rails, then the measured decisions; the DAC's two-section
-# driver rail was 2.5 mV from its settled value 900 ns after the clock started at ff
-# with high resistors and 85 C
-SETTLING_CYCLES = 80
-MEASURED_FIRST = SWEEP_FIRST + SWEEP_CYCLES + SETTLING_CYCLES
-MEASURED_CYCLES = 4
-SETTLE_SECONDS = 1.1e-6
+# the sweep run goes on for 22 quiet periods, and the measuring run starts from the state
+# extrapolated from the last 20 of them, because the resonators ring for microseconds after
+# the clock starts and the DAC's two-section driver rail settles with about 180 ns
 PRE_CYCLES = 3
+SETTLING_CYCLES = 22
+STATE_PAIRS = 10
+# farthest a node may move from the sweep run's last point
+STATE_STEP_VOLTS = 0.2
+SWEEP_RUN_CYCLES = SWEEP_FIRST + SWEEP_CYCLES + SETTLING_CYCLES
+MEASURED_FIRST = 2
+MEASURED_CYCLES = 4
+MEASURING_CYCLES = MEASURED_FIRST + MEASURED_CYCLES + 2
 
 DECISION_VOLTS = 5e-3
 SPLIT_WINDOW = (-3.0e-9, -0.5e-9)
@@ -49,6 +53,9 @@ ON_WINDOW = (1.2e-9, 3.2e-9)
 SWITCH_WINDOW = (-0.2e-9, 1.5e-9)
 RAIL_SETTLED_VOLTS = 2e-3
 RAIL_CONSTANTS = (10e-9, 1e-6)
+# periods after the sweep that the rail fit leaves out, and periods it must hold without
+RAIL_SKIPPED_PERIODS = 2
+RAIL_CHECK_PERIODS = 4
 
 
 class BenchError(RuntimeError):
@@ -136,7 +143,8 @@ def build_fixture(corner: Corner) -> Fixture:
         supplies.append(f"v{tag}")
 
     return Fixture(netlist.lines() + extra, netlist.pins, clk, clkb, clkc, ("qinp", "qinn"),
-                   (old_p, old_n), dacs, supplies, [f"{d.name}.rail" for d in dacs],
+                   (old_p, old_n), dacs, supplies,
+                   [(f"{d.name}.railmid", f"{d.name}.rail") for d in dacs],
                    (f"{comparator}.ap", f"{comparator}.an"))
 
 
@@ -182,17 +190,16 @@ def ramp_points(crossings: np.ndarray, stop: float, breaks: list) -> list:
     return list(zip(every, np.interp(every, times, volts)))
 
 
-def edge_points(edges: np.ndarray, cycles) -> list:
-    """Forced time points around the rising and falling clock edges of the given cycles."""
+def edge_points(edges) -> list:
+    """Forced time points around the given clock edges."""
     points = []
-    for k in cycles:
-        for edge in (edges[k], edges[k] + PERIOD / 2):
-            points += list(np.arange(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1], EDGE_SPACING))
+    for edge in edges:
+        points += list(np.arange(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1], EDGE_SPACING))
     return points
 
 
-def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: float,
-         name: str) -> str:
+def deck(corner: Corner, fixture: Fixture, common: float, start: list, points: list, stop: float,
+         name: str, snapshot: bool = False) -> str:
     vdd = corner.vdd
     codes = toplevel.code_pins(fixture.pins)
     code_sources = []
@@ -200,7 +207,6 @@ def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: f
         for kind, code in (("q", Q_CODE), ("f", F_CODE)):
             pins = codes[which][kind]
             code_sources += [f"v{p} {p} 0 dc {vdd * b}" for p, b in zip(pins, bits_of(code, len(pins)))]
-    common = 0.5 * (nodesets[fixture.nodes[0]] + nodesets[fixture.nodes[1]])
     positive = " ".join(f"{t:.6g} {common + v / 2:.6g}" for t, v in points)
     negative = " ".join(f"{t:.6g} {common - v / 2:.6g}" for t, v in points)
     inp, inn = fixture.inputs
@@ -208,7 +214,8 @@ def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: f
     saved = [f"v({n})" for n in ("clk", fixture.clk, fixture.clkb, fixture.clkc, inp, inn,
                                   "drivep", "driven")]
     saved += [f"v({n})" for n in sorted({d.data for d in fixture.dacs} | {d.datab for d in fixture.dacs})]
-    saved += [f"v({n})" for n in (*fixture.regeneration, *fixture.rails)]
+    saved += [f"v({n})" for n in fixture.regeneration]
+    saved += [f"v({n})" for pair in fixture.rails for n in pair]
     saved += [f"i({m})" for d in fixture.dacs for m in d.meters]
     saved += [f"i({s})" for s in fixture.supplies]
     lines = [
@@ -235,14 +242,15 @@ def deck(corner: Corner, fixture: Fixture, nodesets: dict, points: list, stop: f
         f"xsourcen driven {inn} 0 sky130_fd_pr__res_high_po w=5.73 l=1",
         f"xnodep {inp} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         f"xnoden {inn} 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
-        *(f".nodeset v({n})={v:.6g}" for n, v in nodesets.items()),
+        *start,
         "* gear, because trapezoidal steps invert the comparator's regeneration",
         ".option method=gear",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(saved),
+        "save " + ("all " if snapshot else "") + " ".join(saved),
         f"tran 10p {stop:.6g} 0 {MAX_STEP:.4g}",
         f"wrdata {name}.txt " + " ".join(saved),
+        *(["set filetype=binary", f"write {name}.raw"] if snapshot else []),
         ".endc",
         ".end",
     ]
@@ -253,6 +261,9 @@ class Record:
     """The saved vectors of one run, each on its own time points."""
 
     def __init__(self, path, names):
+        self.first = {}
+        self.final = {}
+        self.states = ([], np.zeros((0, 0)))
         table = ngspice.read_table(path, 2 * len(names))
         self.time = table[:, 0]
         self.values = {n: table[:, 2 * k + 1] for k, n in enumerate(names)}
@@ -284,15 +295,65 @@ class Record:
         return float(t[k] - y[k] * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
 
 
-def run(corner: Corner, fixture: Fixture, nodesets: dict, crossings: np.ndarray, stop: float,
-        breaks: list, name: str) -> Record:
-    text = deck(corner, fixture, nodesets, ramp_points(crossings, stop, breaks), stop, name)
+def run(corner: Corner, fixture: Fixture, common: float, start: list, crossings: np.ndarray,
+        stop: float, breaks: list, name: str, snapshot: bool = False, states=()) -> Record:
+    """One transient; with snapshot, every node at the first and last points and at the given times."""
+    breaks = list(breaks) + list(states)
+    text = deck(corner, fixture, common, start, ramp_points(crossings, stop, breaks), stop, name, snapshot)
     workdir = corner.workdir / "eld"
     log = ngspice.run(text, workdir, name)
     if "transient op started" in log.lower():
         raise BenchError("the operating point failed and ngspice fell back to a transient one")
-    names = text.split("\nsave ")[1].split("\n")[0].split()
-    return Record(workdir / f"{name}.txt", names)
+    names = text.split(f"\nwrdata {name}.txt ")[1].split("\n")[0].split()
+    record = Record(workdir / f"{name}.txt", names)
+    if snapshot:
+        names, table = ngspice.read_raw(workdir / f"{name}.raw")
+        time = table[:, names.index("time")]
+        if time[0] != 0 or abs(time[-1] - stop) > 1e-15:
+            raise BenchError(f"the {name} run did not span 0 to {stop * 1e9:.1f} ns")
+        record.first = dict(zip(names, table[0].tolist()))
+        record.final = dict(zip(names, table[-1].tolist()))
+        rows = [int(np.argmin(np.abs(time - t))) for t in states]
+        if any(abs(time[k] - t) > 1e-15 for k, t in zip(rows, states)):
+            raise BenchError(f"the {name} run has no time point on a state to keep")
+        record.states = (names, np.array(table[rows]))
+        del table
+        (workdir / f"{name}.raw").unlink()
+    return record
+
+
+def state_lines(point: dict, card: str, moved: dict = None) -> list:
+    """.ic or .nodeset lines that set every node to a run's point, some moved by the given volts."""
+    moved = moved or {}
+    lines = []
+    for name, value in point.items():
+        # device-internal nodes and branches (x#body, v#branch) take no .ic
+        if name == "time" or name.startswith("i(") or "#" in name.rstrip("#"):
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        lines.append(f"{card} v({node})={value + moved.get(node, 0.0):.9g}")
+    if not lines:
+        raise BenchError("the snapshot holds no node voltages")
+    return lines
+
+
+def settled_state(names: list, states: np.ndarray) -> dict:
+    """Fixed point of the states a whole number of pairs of periods apart, by node.
+
+    The states after a pair of periods follow a map whose slow modes (the
+    resonators' ringing, the bias and driver rails) decay geometrically, and
+    reduced rank extrapolation weights the states so that their differences
+    cancel.
+    """
+    nodes = [k for k, n in enumerate(names) if n != "time" and not n.startswith("i(")
+             and "#" not in n.rstrip("#")]
+    values = states[:, nodes].T
+    steps = np.diff(values, axis=1)
+    gram = steps.T @ steps
+    gram += 1e-12 * np.trace(gram) / len(gram) * np.eye(len(gram))
+    weights = np.linalg.solve(gram, np.ones(len(gram)))
+    weights /= weights.sum()
+    return {names[k]: float(v) for k, v in zip(nodes, values[:, :-1] @ weights)}
 
 
 def differential(record: Record, positive: str, negative: str) -> np.ndarray:
@@ -377,15 +438,18 @@ def aperture(record: Record, fixture: Fixture, crossings: np.ndarray, lag: dict,
     return instant, brackets, slowest
 
 
-def rail_settling(record: Record, rail: str, stop: float) -> tuple:
-    """Rail over the last measured periods, and the settled value and time constant of a fit.
+def rail_settling(record: Record, node: str, start: float, stop: float) -> tuple:
+    """Settled value and time constant of an exponential fitted to a node's means.
 
-    Period means from the third period on are fitted with one exponential,
-    its time constant taken from a grid and the rest by least squares.
+    The means are over pairs of periods, because the decisions alternate, from
+    start to the last pair that ends by stop. The time constant is taken from
+    a grid and the rest by least squares.
     """
-    ends = np.arange(CLOCK_START + 3 * PERIOD, stop + PERIOD / 2, PERIOD)
-    means = np.array([record.mean(rail, end - PERIOD, end) for end in ends])
-    centres = ends - PERIOD / 2
+    ends = np.arange(start + 2 * PERIOD, stop + 1e-12, 2 * PERIOD)
+    if ends.size < 4:
+        raise BenchError("too few periods to fit the driver rail")
+    means = np.array([record.mean(f"v({node})", end - 2 * PERIOD, end) for end in ends])
+    centres = ends - PERIOD
     best = None
     for constant in np.geomspace(*RAIL_CONSTANTS, 400):
         basis = np.vstack([np.ones_like(centres), np.exp(-(centres - centres[0]) / constant)]).T
@@ -393,8 +457,7 @@ def rail_settling(record: Record, rail: str, stop: float) -> tuple:
         error = float(np.sum((basis @ fit - means) ** 2))
         if best is None or error < best[0]:
             best = (error, constant, fit[0])
-    now = float(np.mean(means[-MEASURED_CYCLES:]))
-    return now, float(best[2]), float(best[1])
+    return float(best[2]), float(best[1])
 
 
 def main() -> int:
@@ -406,40 +469,71 @@ def main() -> int:
     for node in fixture.nodes:
         if node not in nodesets:
             raise BenchError(f"no operating point for {node}")
+    common = 0.5 * (nodesets[fixture.nodes[0]] + nodesets[fixture.nodes[1]])
     print("figures from the schematic netlists, the top level with the comparator inputs cut")
 
     # comparator clock and input lag, to centre the sweep
     edges = clock_edges(PRE_CYCLES + 1)
+    start = [f".nodeset v({n})={v:.6g}" for n, v in nodesets.items()]
     crossings = edges[:-1] + PERIOD / 2
-    pre = run(corner, fixture, nodesets, crossings, edges[-1],
-              edge_points(edges, range(1, PRE_CYCLES)), "timing")
+    pre = run(corner, fixture, common, start, crossings, edges[-1],
+              edge_points([t for e in edges[1:PRE_CYCLES] for t in (e, e + PERIOD / 2)]), "timing",
+              snapshot=True)
     strobe_delay = float(np.mean(strobes(pre, fixture, edges[1:PRE_CYCLES], half) - edges[1:PRE_CYCLES]))
     lag = ramp_lag(pre, crossings, range(PRE_CYCLES))
 
-    # sweep, settling and the measured decisions in one run
-    cycles = MEASURED_FIRST + MEASURED_CYCLES + 2
+    # sweep, then quiet periods that give the settled state
+    cycles = SWEEP_RUN_CYCLES
     edges = clock_edges(cycles + 1)
-    if edges[MEASURED_FIRST] < SETTLE_SECONDS:
-        raise BenchError("the measured decisions start before the driver rails settle")
+    stop = cycles * PERIOD
     crossings = edges[:-1] + PERIOD / 2
     breaks = []
     planned = np.linspace(*SWEEP_SPAN, SWEEP_CYCLES)
     for j, k in enumerate(range(SWEEP_FIRST, SWEEP_FIRST + SWEEP_CYCLES)):
-        strobe = edges[k] + strobe_delay
-        crossings[k] = strobe + planned[j] - lag[rising_ramp(k)]
-        breaks += list(np.arange(strobe + BREAK_WINDOW[0], strobe + BREAK_WINDOW[1], BREAK_SPACING))
-    breaks += edge_points(edges, range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES + 2))
-    stop = edges[-1]
-    record = run(corner, fixture, nodesets, crossings, stop, breaks, "main")
-
-    strobe = strobes(record, fixture, edges[:-1], half)
+        sampled = edges[k] + strobe_delay
+        crossings[k] = sampled + planned[j] - lag[rising_ramp(k)]
+        breaks += list(np.arange(sampled + BREAK_WINDOW[0], sampled + BREAK_WINDOW[1], BREAK_SPACING))
+    # the timing run's operating point spares this run its own gmin stepping
+    sweep = run(corner, fixture, common, state_lines(pre.first, ".nodeset"), crossings, stop, breaks,
+                "sweep", snapshot=True, states=stop - 2 * PERIOD * np.arange(STATE_PAIRS, -1, -1))
+    strobe = strobes(sweep, fixture, edges[:-1], half)
     quiet = range(SWEEP_FIRST + SWEEP_CYCLES, cycles)
-    lag = ramp_lag(record, crossings, quiet)
-    instant, brackets, slowest = aperture(record, fixture, crossings, lag, strobe, edges, half)
+    lag = ramp_lag(sweep, crossings, quiet)
+    instant, brackets, slowest = aperture(sweep, fixture, crossings, lag, strobe, edges, half)
+
+    settle_start = edges[SWEEP_FIRST + SWEEP_CYCLES + RAIL_SKIPPED_PERIODS] - EDGE / 2
+    rails = {}
+    moved = {}
+    for node in (n for pair in fixture.rails for n in pair):
+        settled, constant = rail_settling(sweep, node, settle_start, stop)
+        shorter, _ = rail_settling(sweep, node, settle_start, stop - RAIL_CHECK_PERIODS * PERIOD)
+        rails[node] = (settled, constant, abs(settled - shorter))
+        # the last pair's mean, carried on to the end of the run along the fit
+        last = sweep.mean(f"v({node})", stop - 2 * PERIOD, stop)
+        moved[node] = (settled - last) * np.exp(-PERIOD / constant)
+
+    # every other node from the extrapolated state, the rail nodes from their own fit
+    state = settled_state(*sweep.states)
+    step = max(abs(value - sweep.final[name]) for name, value in state.items())
+    if step > STATE_STEP_VOLTS:
+        raise BenchError(f"the settled state lies {step:.3f} V from the sweep run's last point")
+    for node in moved:
+        state[f"v({node})"] = sweep.final[f"v({node})"]
+
+    # measured decisions from the settled state, with time points forced where delays are read
+    cycles = MEASURING_CYCLES
+    edges = clock_edges(cycles + 1)
+    stop = cycles * PERIOD
+    crossings = edges[:-1] + PERIOD / 2
+    measured = range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES)
+    breaks = edge_points([edges[k] for k in range(MEASURED_FIRST, cycles)] +
+                         [edges[k + 1] + PERIOD / 2 for k in measured])
+    record = run(corner, fixture, common, state_lines(state, ".ic", moved), crossings, stop,
+                 breaks, "measuring")
+    strobe = strobes(record, fixture, edges[:-1], half)
 
     # decisions from the input at each effective sampling instant
     node = differential(record, *fixture.inputs)
-    measured = range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES)
     signs = {}
     for k in range(MEASURED_FIRST, MEASURED_FIRST + MEASURED_CYCLES + 1):
         level = float(np.interp(strobe[k] + instant, record.time, node))
@@ -481,8 +575,15 @@ def main() -> int:
     # supply of the clock, the quantizer and the dac drivers, over whole periods
     start, end = edges[MEASURED_FIRST], edges[MEASURED_FIRST + MEASURED_CYCLES]
     power = vdd * sum(record.mean(f"i({s})", start, end) for s in fixture.supplies)
-    rails = [rail_settling(record, f"v({r})", end) for r in fixture.rails]
-    rail_error = max(abs(now - settled) for now, settled, _ in rails)
+
+    # rails over the measured periods against the settled values, which must hold when the
+    # last periods of the sweep run are left out of the fit
+    checked = []
+    for _, rail in fixture.rails:
+        settled, constant, spread = rails[rail]
+        now = record.mean(f"v({rail})", start, end)
+        checked.append((now, settled, constant, max(abs(now - settled), spread)))
+    rail_error = max(error for *_, error in checked)
     if rail_error > RAIL_SETTLED_VOLTS:
         raise BenchError(f"a driver rail is {rail_error * 1e3:.2f} mV from its settled value")
 
@@ -494,7 +595,7 @@ def main() -> int:
     print(f"aperture flip between {rising_flip[0] * 1e12:.1f} and {rising_flip[1] * 1e12:.1f} ps rising, "
           f"{falling_flip[0] * 1e12:.1f} and {falling_flip[1] * 1e12:.1f} ps falling")
     print(f"slowest sweep decision resolved {slowest * 1e12:.0f} ps after the comparator clock")
-    for d, (now, settled, constant) in zip(fixture.dacs, rails):
+    for d, (now, settled, constant, _) in zip(fixture.dacs, checked):
         print(f"{d.name} driver rail {now:.4f} V, settling to {settled:.4f} V "
               f"with {constant * 1e9:.0f} ns")
     print(f"aperture_ps = {instant * 1e12:.2f}")

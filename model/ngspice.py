@@ -91,6 +91,35 @@ def read_table(path: Path, columns: int) -> np.ndarray:
     return np.array(rows)
 
 
+def read_raw(path: Path) -> tuple:
+    """Lower-cased vector names and a points-by-vectors array of a binary raw file of real vectors."""
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    with open(path, "rb") as raw:
+        head = b""
+        while b"Binary:\n" not in head:
+            chunk = raw.read(1 << 16)
+            if not chunk:
+                raise SimulationError(f"{path.name} is not a binary raw file")
+            head += chunk
+    marker = head.index(b"Binary:\n") + len(b"Binary:\n")
+    header = head[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            names = [row.split()[1].lower() for row in header[number + 1:-1] if row.strip()]
+            break
+    count, points = int(fields.get("no. variables", 0)), int(fields.get("no. points", 0))
+    if "complex" in fields.get("flags", "") or len(names) != count or points < 1:
+        raise SimulationError(f"{path.name} holds no real points")
+    if path.stat().st_size < marker + 8 * count * points:
+        raise SimulationError(f"{path.name} is cut short")
+    return names, np.memmap(path, dtype="<f8", mode="r", offset=marker, shape=(points, count))
+
+
 def bits_of(code: int, width: int) -> list:
     if not 0 <= code < 2 ** width:
         raise ValueError(f"code {code} does not fit {width} bits")

@@ -48,12 +48,35 @@ def test_crossings_are_interpolated(tmp_path):
 
 def test_rail_settling_finds_the_settled_value(tmp_path):
     time = np.linspace(0, 400e-9, 8001)
-    rail = 1.736 + 0.064 * np.exp(-time / 65e-9) + 0.002 * np.sin(2 * np.pi * time / 10e-9)
+    rail = 1.736 + 0.064 * np.exp(-time / 65e-9) + 0.002 * np.sign(np.sin(2 * np.pi * time / 20e-9))
     r = record(tmp_path, time, {"v(rail)": rail})
-    now, settled, constant = eld_bench.rail_settling(r, "v(rail)", 391.1e-9)
+    settled, constant = eld_bench.rail_settling(r, "rail", 21e-9, 391e-9)
     assert settled == pytest.approx(1.736, abs=2e-4)
     assert constant == pytest.approx(65e-9, rel=0.1)
-    assert now - settled == pytest.approx(0.064 * np.exp(-371e-9 / 65e-9), abs=2e-4)
+    with pytest.raises(BenchError, match="too few periods"):
+        eld_bench.rail_settling(r, "rail", 321e-9, 391e-9)
+
+
+def test_settled_state_is_the_fixed_point_of_a_linear_map():
+    rng = np.random.default_rng(1)
+    modes = np.diag([0.9, -0.8, 0.5])
+    mixing = rng.normal(size=(4, 3))
+    fixed = np.array([1.8, 0.9, 0.0, 1.65])
+    start = rng.normal(size=3) * 0.05
+    states = [fixed + mixing @ np.linalg.matrix_power(modes, k) @ start for k in range(8)]
+    names = ["time", "v(a)", "b", "c", "xd.rail", "xm.m1#body", "vdd#branch"]
+    table = np.column_stack([np.arange(8) * 2e-8, np.array(states), np.ones(8), np.ones(8)])
+    found = eld_bench.settled_state(names, table)
+    assert list(found) == ["v(a)", "b", "c", "xd.rail"]
+    assert list(found.values()) == pytest.approx(fixed, abs=1e-6)
+
+
+def test_state_lines_set_the_nodes_only():
+    final = {"time": 8e-8, "v(a)": 1.0, "xd.rail": 1.6, "vdd#branch": -1e-3, "i(vx)": 2e-6,
+             "m.xd.xm1.msky130_fd_pr__nfet_01v8#body": 0.0}
+    lines = eld_bench.state_lines(final, ".ic", {"xd.rail": 0.01})
+    assert lines == [".ic v(a)=1", ".ic v(xd.rail)=1.61"]
+    assert eld_bench.state_lines(final, ".nodeset")[0] == ".nodeset v(a)=1"
 
 
 @pytest.mark.skipif(not (CELLS / "dac.spice").exists(), reason="cells are not netlisted (make cells)")

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from model import ngspice
@@ -52,3 +53,17 @@ def test_codes_to_bits():
     assert ngspice.bits_of(5, 3) == [1, 0, 1]
     with pytest.raises(ValueError):
         ngspice.bits_of(8, 3)
+
+
+def test_points_of_a_binary_raw_file(tmp_path):
+    header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\n"
+              "No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tvdd#branch\tcurrent\n"
+              "Binary:\n")
+    path = tmp_path / "run.raw"
+    path.write_bytes(header.encode() + np.array([0, 1, 2, 1e-9, 3, 4], dtype="<f8").tobytes())
+    names, table = ngspice.read_raw(path)
+    assert names == ["time", "v(a)", "vdd#branch"]
+    assert table.tolist() == [[0, 1, 2], [1e-9, 3, 4]]
+    path.write_bytes(header.encode() + np.array([0, 1, 2, 1e-9], dtype="<f8").tobytes())
+    with pytest.raises(ngspice.SimulationError, match="cut short"):
+        ngspice.read_raw(path)
