@@ -711,9 +711,12 @@ Eld bench run time
    rail node comes from an exponential fitted to its means over pairs of
    periods, and the rail check requires that fit to hold within 2 mV when
    its last four periods are left out. The sweep itself is unchanged, so
-   the aperture moves by at most 0.03 ps. The bench takes 33% fewer time
-   points (14,400 against 21,500 at tt and 85 C), and the figures at tt
-   are within 1 ps of the old bench's.
+   the aperture moves by at most 0.04 ps. The bench takes 33% fewer time
+   points (14,400 to 14,700 against 21,500 to 22,100 a run) and 337 to
+   374 s of CPU a run, and eld_ns, loop_delay_error_ns and margin_ns at
+   tt, ss_cold and ff_hot are within 1.8 ps of the old bench's (largest
+   at ss_cold and 85 C, loop delay error 0.0548 against 0.0566 ns; eld
+   bench, schematic, -40 and 85 C).
 
 Resonator 2 still ringing at the measured edges
    A first version of the shortened eld bench moved only the rail nodes and
