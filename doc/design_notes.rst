@@ -561,6 +561,59 @@ Loop run over its CPU time
    deck and by 0.4% and 0.7% in the new one. Headroom stays within the
    spread of the old deck's runs, and power within 0.3% of them.
 
+Bypass froze the clock generator at ss_cold
+   With bypass=1 ngspice skips a device whose terminals moved less than the
+   Newton tolerance since its last evaluation. Device evaluation takes 78%
+   of the loop transient's CPU time, and bypass took 27% off it at tt
+   (492 s against 672 s, the two decks run side by side) with every
+   decision resolved. At ss_cold 30 and 28 decisions resolved after T/2
+   (duty bench at 45% and 55%), and in a three-cycle run of the same deck
+   the comparator clock never rose. The loop deck keeps bypass off.
+
+Loop run still over its CPU time
+   The loop bench took 777 s of CPU alone at tt against an aim of 450 s. A
+   period holds 95 time points at 4.2 Newton iterations each. In a
+   13-cycle run at tt a period took about 500 iterations: 190 in the
+   regeneration window (49 points, five in each 60 ps gap of the guard),
+   115 from the falling clock edge to 6 ns (19 points, 3.7 of them
+   rejected), 67 at the rising edge, 37 while the step grows back after the
+   window and 92 in the rest of the period. Before the transient the trim
+   takes 42 s (40 .ac sweeps, 11,216 frequencies) and the open modulator's
+   operating point 10 s.
+
+   Opening the window one gap before the comparator clock reaches a tenth
+   of vdd (0.46 ns at tt and 0.58 ns at ss instead of 0.4 ns) saved 3% of
+   the transient at tt (654 s against 677 s side by side) and 2% at
+   ss_cold (848 s against 868 s, duty 0.45, with two decisions against the
+   sign of a2 against none), because the points it removes take few
+   iterations. Steps held at 25 ps through the shared library's
+   sync callback, without breakpoints, gave 22% fewer points but 15% fewer
+   iterations in 13-cycle runs, because the longer steps take more
+   iterations each. Neither change was kept. The bench now fails a run in
+   which the comparator clock rises before the guard opens, and prints the
+   CPU time of its ngspice runs.
+
+   Any change of the steps changes the record. The operating point leaves
+   out and outb both high and a2 at -18 uV, so the first decisions follow
+   the numerics. A guard 1 fs later or reltol raised by 0.01% left all 360
+   decisions of the tt run unchanged, while the later window parted them at
+   the first cycle. Headroom is the largest state over the record, and the
+   largest A1 of each 30-cycle block of one run ranges from 118 to 169 mV,
+   so runs whose decisions part differ by several points (loop bench,
+   schematic, after trim):
+
+   =======  =========================  =======  =========  ==========  ========  ========
+   corner   run                        notch    tone       full scale  headroom  power
+   =======  =========================  =======  =========  ==========  ========  ========
+   tt       deck of the revision       23.8 dB  -6.20 dB   0.5101 V    53.7 %    4.571 mW
+   tt       guard 1 fs later           23.8 dB  -6.20 dB   0.5101 V    53.7 %    4.571 mW
+   tt       reltol 1.0001e-3           23.8 dB  -6.20 dB   0.5101 V    53.7 %    4.571 mW
+   tt       window from 0.46 ns        24.5 dB  -6.22 dB   0.5114 V    60.2 %    4.567 mW
+   tt       and bypass                 24.1 dB  -6.28 dB   0.5148 V    54.3 %    4.566 mW
+   ss_cold  deck, duty 0.45            23.3 dB  -6.84 dB   0.5492 V    64.0 %    3.908 mW
+   ss_cold  window from 0.58 ns        22.2 dB  -6.81 dB   0.5474 V    64.2 %    3.908 mW
+   =======  =========================  =======  =========  ==========  ========  ========
+
 Loop locked in an fs/4 limit cycle at ss_cold
    With the input transconductor's degeneration lengthened from L=42 to
    L=46 (8% less gm, to centre full scale over the corners), the loop at

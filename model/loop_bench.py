@@ -1,6 +1,7 @@
 """Loop bench: trim both resonators, run the transistor modulator for 360 cycles, analyse."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 
 from . import figures, ngspice, spectrum, toplevel
 from .ngspice import Corner, bits_of
-from .resonator_bench import SOURCE_OHMS, loop_nodesets, trim_resonator, write_codes
+from .resonator_bench import SOURCE_OHMS, close_sessions, loop_nodesets, trim_resonator, write_codes
 
 PERIOD = 10e-9
 CYCLES = 360
@@ -197,6 +198,7 @@ def loop_deck(corner: Corner, codes: dict, cycles: int = CYCLES, duty: float = 0
         "* gear, because trapezoidal steps of about 60 ps invert the comparator's regeneration at ff_hot",
         "* charge floor of 0.1 pC, because the default 0.01 pC let the transistors' small charges reject",
         "* one step in nine. The resonator capacitors hold over 1 pC and keep their relative tolerance",
+        "* no bypass, because it kept the clock generator from switching at ss_cold",
         ".option method=gear klu chgtol=1e-13",
         ".control",
         "set num_threads=1",
@@ -239,13 +241,28 @@ def resolution_times(time: np.ndarray, clock: np.ndarray, regeneration: np.ndarr
     return np.array(times)
 
 
-def analyse(table: np.ndarray, vdd: float) -> dict:
+def clock_onsets(time: np.ndarray, clock: np.ndarray, vdd: float) -> np.ndarray:
+    """Time from each input clock edge to the comparator clock rising through a tenth of vdd."""
+    above = clock > 0.1 * vdd
+    rises = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    if rises.size < 2:
+        raise ngspice.SimulationError("the comparator clock has no edges")
+    return (time[rises] - CLOCK_START) % PERIOD
+
+
+def analyse(table: np.ndarray, vdd: float, guard_start: float = GUARD_START) -> dict:
     time = table[:, 0]
     if time[-1] < CYCLES * PERIOD * 0.999:
         raise ngspice.SimulationError(f"transient stopped at {time[-1]:.3g} s")
     out = table[:, 1]
     states = {name: table[:, 2 * (k + 1) + 1] for k, name in enumerate(STATES)}
     supply = table[:, 11]
+
+    # the step guard must be open before the comparator starts to evaluate
+    onset = clock_onsets(time, table[:, 13], vdd)
+    if np.min(onset) < guard_start:
+        raise ngspice.SimulationError(f"the comparator clock rose {np.min(onset) * 1e12:.0f} ps after the "
+                                      f"clock edge, before the step guard opened at {guard_start * 1e12:.0f} ps")
 
     # every decision must resolve within half a period
     resolve = resolution_times(time, table[:, 13], table[:, 15], vdd)
@@ -275,20 +292,28 @@ def analyse(table: np.ndarray, vdd: float) -> dict:
     power = vdd * np.trapezoid(supply[kept], time[kept]) / (time[kept][-1] - time[kept][0])
     peaks = {name: float(np.max(np.abs(v))) for name, v in states.items()}
     return {"bits": bits, "power_w": float(power), "peaks": peaks, "wrong": wrong,
-            "slowest": float(np.max(resolve))}
+            "slowest": float(np.max(resolve)), "onset": float(np.min(onset))}
+
+
+def child_cpu() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main() -> int:
     corner = Corner.from_environment()
     print("figures from the schematic netlists, both resonators after trim")
     codes = {which: trim_resonator(corner, which) for which in (1, 2)}
+    close_sessions()
     write_codes(corner.workdir / "codes.txt", codes)
     span = ota_range(corner)
 
     duty = duty_cycle()
     ripple = supply_tone()
     workdir = corner.workdir / "loop"
+    before = child_cpu()
     ngspice.run(loop_deck(corner, codes, duty=duty, ripple=ripple), workdir, "loop")
+    transient_cpu = child_cpu() - before
     table = ngspice.read_table(workdir / "loop.txt", 16)
     result = analyse(table, corner.vdd)
     np.savetxt(workdir / "bits.txt", result["bits"], fmt="%d")
@@ -307,6 +332,9 @@ def main() -> int:
         print(f"supply tone {ripple * 1e3:.1f} mV at {SUPPLY_TONE_HZ / 1e6:.1f} MHz")
     print(f"decisions against the sign of a2 beyond 5 mV: {result['wrong']} wrong")
     print(f"slowest comparator decision {result['slowest'] * 1e12:.0f} ps after its clock edge")
+    print(f"comparator clock at a tenth of vdd {result['onset'] * 1e12:.0f} ps after the clock edge at the "
+          f"earliest, step guard from {GUARD_START * 1e12:.0f} to {guard_stop() * 1e12:.0f} ps")
+    print(f"ngspice cpu time {child_cpu():.0f} s, {transient_cpu:.0f} s of it in the loop transient")
     print(f"notch_db = {spectrum.notch_db(bits):.3f}")
     print(f"tone_dbfs = {tone:.3f}")
     print(f"fullscale_v = {AMPLITUDE / 10 ** (tone / 20):.4f}")

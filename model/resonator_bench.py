@@ -182,6 +182,13 @@ def session(corner: Corner) -> ngspice.Session:
     return _SESSIONS[key]
 
 
+def close_sessions() -> None:
+    """Ends the sweep processes, so that a long analysis after the trim runs alone."""
+    for run in _SESSIONS.values():
+        run.close()
+    _SESSIONS.clear()
+
+
 def _sweep(corner: Corner, which: int, name: str, settings: list) -> list:
     """.ac sweeps on the loaded fixture; settings are (f_code, q_code, points, start, stop)."""
     run = session(corner)

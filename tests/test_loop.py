@@ -100,6 +100,17 @@ def test_guard_corners_span_each_regeneration_window():
         assert np.allclose(np.diff(corners), loop_bench.GUARD_GAP, atol=1e-15)
 
 
+def test_comparator_clock_before_the_guard_is_found():
+    from model.loop_bench import CLOCK_START, PERIOD, clock_onsets
+    time = np.arange(0, 40e-9, 10e-12)
+    phase = (time - CLOCK_START) % PERIOD
+    clock = np.where((phase > 0.5e-9) & (phase < 5.5e-9), 1.8, 0.0)
+    clock[(time > 20e-9) & (phase > 0.3e-9) & (phase < 5.5e-9)] = 1.8
+    onsets = clock_onsets(time, clock, 1.8)
+    assert onsets[0] == pytest.approx(0.5e-9, abs=20e-12)
+    assert np.min(onsets) == pytest.approx(0.3e-9, abs=20e-12)
+
+
 def test_loop_deck_saves_what_the_bench_reads(monkeypatch, tmp_path):
     from model import loop_bench
     from model.ngspice import Corner
@@ -111,4 +122,5 @@ def test_loop_deck_saves_what_the_bench_reads(monkeypatch, tmp_path):
     saved = set(next(line for line in deck if line.startswith("save ")).split()[1:])
     read = " ".join(line for line in deck if line.startswith(("let ", "wrdata ")))
     assert all(vector in read for vector in saved)
-    assert "method=gear" in next(line for line in deck if line.startswith(".option"))
+    options = next(line for line in deck if line.startswith(".option"))
+    assert "method=gear" in options and "bypass" not in options
