@@ -596,11 +596,12 @@ Loop run still over its CPU time
    Any change of the steps changes the record. The operating point leaves
    out and outb both high and a2 at -18 uV, so the first decisions follow
    the numerics. A guard 1 fs later or reltol raised by 0.01% left all 360
-   decisions of the tt run unchanged, while the later window parted them at
-   the first cycle. Headroom is the largest state over the record, and the
-   largest A1 of each 30-cycle block of one run ranges from 118 to 169 mV,
-   so runs whose decisions part differ by several points (loop bench,
-   schematic, after trim):
+   decisions of the tt run unchanged, a guard 1 ps later parted them at the
+   20th cycle and the later window at the first. Headroom is the largest
+   state over the record, and the largest A1 of each 30-cycle block of one
+   run ranges from 118 to 169 mV, so runs whose decisions part differ by
+   several points of headroom and by up to 3.5 dB of notch (loop bench,
+   schematic, after trim, 300 of 360 cycles analysed):
 
    =======  =========================  =======  =========  ==========  ========  ========
    corner   run                        notch    tone       full scale  headroom  power
@@ -608,6 +609,7 @@ Loop run still over its CPU time
    tt       deck of the revision       23.8 dB  -6.20 dB   0.5101 V    53.7 %    4.571 mW
    tt       guard 1 fs later           23.8 dB  -6.20 dB   0.5101 V    53.7 %    4.571 mW
    tt       reltol 1.0001e-3           23.8 dB  -6.20 dB   0.5101 V    53.7 %    4.571 mW
+   tt       guard 1 ps later           27.2 dB  -6.20 dB   0.5106 V    60.2 %    4.570 mW
    tt       window from 0.46 ns        24.5 dB  -6.22 dB   0.5114 V    60.2 %    4.567 mW
    tt       and bypass                 24.1 dB  -6.28 dB   0.5148 V    54.3 %    4.566 mW
    ss_cold  deck, duty 0.45            23.3 dB  -6.84 dB   0.5492 V    64.0 %    3.908 mW
