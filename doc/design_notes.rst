@@ -564,9 +564,10 @@ Loop run over its CPU time
 Bypass froze the clock generator at ss_cold
    With bypass=1 ngspice skips a device whose terminals moved less than the
    Newton tolerance since its last evaluation. Device evaluation takes 78%
-   of the loop transient's CPU time, and bypass took 27% off it at tt
-   (492 s against 672 s, the two decks run side by side) with every
-   decision resolved. At ss_cold 30 and 28 decisions resolved after T/2
+   of the loop transient's CPU time, and bypass with the later guard window
+   of the next note took 27% off it at tt (492 s against 672 s, the two
+   decks run side by side, 3% of it from the window) with every decision
+   resolved. At ss_cold 30 and 28 decisions resolved after T/2
    (duty bench at 45% and 55%), and in a three-cycle run of the same deck
    the comparator clock never rose. The loop deck keeps bypass off.
 
