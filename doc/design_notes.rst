@@ -568,8 +568,9 @@ Bypass froze the clock generator at ss_cold
    of the next note took 27% off it at tt (492 s against 672 s, the two
    decks run side by side, 3% of it from the window) with every decision
    resolved. At ss_cold 30 and 28 decisions resolved after T/2
-   (duty bench at 45% and 55%), and in a three-cycle run of the same deck
-   the comparator clock never rose. The loop deck keeps bypass off.
+   (duty bench at 45% and 55%). In three-cycle runs of that deck at duty
+   0.45 the comparator clock never rose with bypass, with either window,
+   and rose in every cycle without it. The loop deck keeps bypass off.
 
 Loop run still over its CPU time
    The loop bench took 777 s of CPU alone at tt against an aim of 450 s. A
