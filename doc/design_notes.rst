@@ -662,6 +662,20 @@ Loop run still over its CPU time
    ss_cold  window from 0.58 ns        22.2 dB  -6.81 dB   0.5474 V    64.2 %    3.908 mW
    =======  =========================  =======  =========  ==========  ========  ========
 
+CI over its 30 minutes
+   The clean-clone CI took 43 minutes before this round of bench work and
+   33.6 minutes (2,018 s) after it, on the revision with the degenerated
+   DAC tails: 1,798 s of benches and 204 s of the planted fault, on 8
+   cores. signoff hands the runs to eight workers in the order of the rows,
+   so the 60 psrr samples and six eld runs go first, the three loop runs
+   started at 599, 619 and 801 s and the two duty runs at 855 and 938 s,
+   and from about 1,100 s only those five 360-cycle runs were left, each
+   taking 690 to 995 s under load. The psrr, dac and resonator_q benches
+   (note above on the supply-rejection bench) and the eld bench (note
+   below) give the same figures with 15 to 35% less CPU, and the loop bench
+   found no change that keeps its figures (notes above). The aim is not
+   met and stands in ``signoff/pending``.
+
 Loop locked in an fs/4 limit cycle at ss_cold
    With the input transconductor's degeneration lengthened from L=42 to
    L=46 (8% less gm, to centre full scale over the corners), the loop at
@@ -885,60 +899,62 @@ ss_cold is the largest distortion figure. Both must be confirmed in the
 behavioural model.
 
 The budget takes the tone as 0.25 V peak, while the modulator's own full
-scale moves with the corner. The loop bench at ss_cold on the same
-revision reads full scale as 0.485 V (``signoff sim signoff/bandpass.toml
-loop --corner ss_cold``, schematic, after trim), so a tone at -6 dBFS of
-that full scale is 0.26 dB smaller, for a margin of 6.3 dB there. At tt
-and ff_hot full scale was 0.510 and 0.518 V on the revision before the
-degenerated tails (clean-clone CI run), and the steered DAC current rose
-0.8% at tt with them, so those margins are near 6.9 dB. The thermal term
-is an estimate from .noise on the open modulator with its DACs split, not
-a simulation of the running loop.
+scale moves with the corner. The loop bench in the clean-clone CI run of
+the README reads full scale as 0.516, 0.485 and 0.526 V at tt, ss_cold and
+ff_hot (schematic, after trim), so a tone at -6 dBFS of that full scale is
+0.27 dB larger, 0.26 dB smaller and 0.45 dB larger, for margins of about
+7.0, 6.3 and 6.9 dB against 50 dB. The thermal term is an estimate from
+.noise on the open modulator with its DACs split, not a simulation of the
+running loop.
 
 Crossed corners
 ---------------
 
 Each block's shortest bench was run once, outside CI, at the crossed corners
-of ``corners/crossed.toml`` (``signoff sim corners/crossed.toml trim startup
-stability dac eld``, schematic, after trim, no mismatch) on the revision
-with the tracking bias, the clkgen replica of the DAC latch and the longer
-DAC tail-bias filter.
+of ``corners/crossed.toml`` (``signoff sim corners/crossed.toml trim eld
+startup stability dac``, schematic, after trim, no mismatch) on the
+revision with the degenerated DAC tails, the one that the clean-clone CI
+run of the README ran.
 
 ================ ============ ============= ============ ============ ============ ============
 corner           f0 error     CMFB margin   settling     eld, worse   loop delay   steered k4h
                  worst (%)    least (deg)   worst (us)   temp (ns)    error (ns)   DAC (%/V)
 ================ ============ ============= ============ ============ ============ ============
-ff, 1.7 V, 85 C  0.27         56.3          2.43         0.254        0.058        0.27
-ss, 1.9 V, -40 C 0.52         64.9          2.30         0.323        0.084        0.12
-ss, R and C low  1.09         40, by hand   2.67         0.408        0.102        0.49
-ff, R and C high 0.34         62.2          2.11         0.218        0.046        0.25
-sf               0.34         62.6          2.41         0.264        0.069        0.15
-fs               0.44         57.2          1.96         0.312        0.068        0.22
+ff, 1.7 V, 85 C  0.25         56.3          2.42         0.254        0.056        0.25
+ss, 1.9 V, -40 C 0.50         64.9          2.27         0.323        0.084        0.08
+ss, R and C low  1.08         40, by hand   2.62         0.408        0.102        0.31
+ff, R and C high 0.38         62.2          2.21         0.218        0.043        0.24
+sf               0.32         62.6          2.54         0.264        0.066        0.16
+fs               0.45         57.2          2.04         0.310        0.068        0.18
 ================ ============ ============= ============ ============ ============ ============
 
 Two figures miss at slow nmos with low passives (1.7 V, -40 C), and both
 stand in ``signoff/pending``. The untrimmed f0 there is 27.6% and 28.3%
 high, both resonators trim to the last f code (63), and resonator 2 stays
-1.09% above 25 MHz. On the previous bias, whose nbias was constant-gm, the
-same corner trimmed within 0.23%, so the tail current that now follows the
-DAC reference over a low resistor raises G beyond the array's range. The
-stability bench stops on resonator 1's node B. Its sweeps were read again
-with a start at 1 Hz on the revision with the degenerated DAC tails
-(``signoff sim corners/crossed.toml stability --corner ss_passives_low``,
-schematic, the sweeps read by a one-off script). The closed-loop
-common-mode impedance of node B is 39.5 ohm at dc and peaks at 2.18 kohm
-near 7 MHz, against 1.65 kohm at 4.5 MHz at ss_cold. With this OTA's own
-CMFB opened, the rest of the resonator presents -60.7 kohm there, so the
-return ratio starts at 180 degrees with one open-loop pole in the right
-half plane, and the bench, which expects a stable open loop, stops. Counted
-by Nyquist's criterion, the loop encircles -1 once counterclockwise and the
-closed loop is stable. It crosses unity near 10 MHz at -140 degrees, a
-40 degree margin against the 45 degree row, and it is conditionally stable,
-with the gain able to fall 10.6 dB before the loop fails. This margin was
-read by hand from the sweeps, not by the bench, and stands in
-``signoff/pending``. The loop delay of 0.218 ns that this corner gave before the clkgen
-replica copied the DAC latch is now 0.102 ns, and the steered DAC's
-1.74 %/V is 0.49 %/V with the longer tail-bias filter. The eld bench at
-fast nmos with high passives and 85 C first stopped with a driver rail
-2.5 mV from its settled value after 900 ns; it then waited 80 cycles
-(1.1 us), and the rails were within 1.2 mV there.
+1.08% above 25 MHz. On the bias before the tracking one, whose nbias was
+constant-gm, the same corner trimmed within 0.23%, so the tail current that
+now follows the DAC reference over a low resistor raises G beyond the
+array's range.
+
+The stability bench stops there on resonator 1's node B. Its sweeps were
+read again with a start at 1 Hz (``signoff sim corners/crossed.toml
+stability --corner ss_passives_low``, schematic, the sweeps read by a
+one-off script). The closed-loop common-mode impedance of node B is
+39.5 ohm at dc and peaks at 2.18 kohm near 7 MHz, against 1.65 kohm at
+4.5 MHz at ss_cold. With this OTA's own CMFB opened, the rest of the
+resonator presents -60.7 kohm there, so the return ratio starts at
+180 degrees with one open-loop pole in the right half plane, and the bench,
+which expects a stable open loop, stops. Counted by Nyquist's criterion,
+the loop encircles -1 once counterclockwise and the closed loop is stable.
+It crosses unity near 10 MHz at -140 degrees, a 40 degree margin against
+the 45 degree row, and it is conditionally stable, with the gain able to
+fall 10.6 dB before the loop fails. This margin was read by hand from the
+sweeps, not by the bench, and stands in ``signoff/pending``.
+
+At the same corner the loop delay error was 0.218 ns before the clkgen
+replica copied the DAC latch and is 0.102 ns now. The steered DAC's
+sensitivity was 1.74 %/V with the first tail-bias filter, 0.49 %/V with the
+longer one and is 0.31 %/V with the degenerated tails. The eld bench at
+fast nmos with high passives and 85 C once stopped with a driver rail
+2.5 mV from its settled value after 900 ns, which led to the longer
+settling and then to the extrapolated settled state.

@@ -186,8 +186,8 @@ README.
      - moderate
      - Breakpoints 60 ps apart fill every regeneration window, and a run in
        which a decision has not resolved half a period after its clock edge
-       fails. The run at tt took 777 CPU seconds alone on this revision, over
-       its 10-minute aim (listed in ``signoff/pending``).
+       fails. The run at tt took 781 CPU seconds in the clean-clone CI run,
+       over its 10-minute aim (listed in ``signoff/pending``).
      - loop bench at every corner
    * - V7
      - The DAC switches broke before they made.
@@ -216,17 +216,18 @@ README.
    * - W1
      - The steered DAC's supply-sensitivity bound was 28% too loose.
      - serious
-     - The DAC's driver rail and tail bias are filtered inside the cell, so
-       the steered k4h DAC stays under 0.7% per volt.
+     - The DAC's driver rail and tail bias are filtered inside the cell, and
+       its half tails are degenerated, so the steered k4h DAC stays under
+       0.7% per volt.
      - dac bench, project row dac_supply
    * - W2
      - The duty range breaks the headroom row at ss_cold.
      - serious
      - The OTA tails and every nbias consumer now follow the DAC reference,
        and vcm sits at 0.54 vdd, so the OTA's linear span at ss_cold is
-       0.28 V against 0.20 V and the swing at ss_cold and 50% duty is 61.7%
-       of it. At 45% and 55% duty the loop gives 64.0 and 61.5%, with the
-       tone 0.30 and 0.39 dB from its duty-corrected level. No duty-cycle
+       0.28 V against 0.20 V and the swing at ss_cold and 50% duty is 61.8%
+       of it. At 45% and 55% duty the loop gives 61.9 and 61.6%, with the
+       tone 0.22 and 0.31 dB from its duty-corrected level. No duty-cycle
        corrector was built.
      - duty bench, rows duty_notch, duty_headroom and duty_tone
    * - W3
@@ -234,8 +235,8 @@ README.
      - moderate
      - Node A loads are equal within 0.6 to 0.9% of f0, and the steps are
        at most 1.4%. With the tracking bias the trimmed codes are 24 to 25,
-       8 to 9 and 50 of 0 to 63 at tt, ss_cold and ff_hot. At the crossed
-       corner of slow nmos with low passives both resonators need more than
-       code 63, and resonator 2 stays 1.09% high (listed in
+       8 to 9 and 49 to 50 of 0 to 63 at tt, ss_cold and ff_hot. At the
+       crossed corner of slow nmos with low passives both resonators need
+       more than code 63, and resonator 2 stays 1.08% high (listed in
        ``signoff/pending``).
      - trim bench, row f0

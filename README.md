@@ -22,40 +22,40 @@ Each node A also carries unbiased copies of the other node A's transconductor po
 
 ## Results
 
-Every figure below is from the schematic in ngspice, after trim except the untrimmed f0. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone run of `.ci/run` on this revision, which ran `signoff run signoff/bandpass.toml` whole, except the two noise rows, which come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same revision because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
+Every figure below is from the schematic in ngspice, after trim except the untrimmed f0. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone run of `.ci/run` on commit 77b0ca4, whose circuits and benches this revision keeps unchanged, which ran `signoff run signoff/bandpass.toml` whole, except the two noise rows, which come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same revision because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| noise-shaping notch at fs/4, 360 cycles at -6 dBFS (dB) | 23.8 | 26.9 | 24.1 | at least 15 | loop |
-| tone level for a -6 dBFS input (dBFS) | -6.20 | -5.63 | -6.33 | | loop |
-| full scale (V peak differential) | 0.510 | 0.478 | 0.518 | 0.5 within 1 dB (aim) | loop |
-| peak state over the OTA linear span (%) | 53.7 | 61.7 | 56.5 | at most 80 | loop |
-| power (mW) | 4.57 | 3.91 | 5.47 | at most 5 at tt | loop |
-| f0 error after trim, worst resonator (%) | 0.47 | 0.46 | 0.39 | at most 1 | trim |
-| untrimmed f0 at mid code, worst resonator (%) | -6.9 | -22.5 | +15.9 | reported | trim |
-| Q at the trimmed code, lowest resonator | 61 | 57 | 59 | 25 to 250 | resonator_q |
-| ringing decay over 360 cycles, least (dB) | 27.8 | 30.4 | 29.7 | at least 3 | resonator_q |
-| supply rejection, worst of 5 DAC states and 20 mismatch samples (dB) | 45.8 | 42.0 | 45.0 | at least 34 (stretch 46) | psrr |
-| steered k4h DAC current against vdd at 25 MHz (%/V) | 0.12 | 0.25 | 0.25 | at most 0.7 (project) | dac |
-| excess loop delay, worse of -40 and 85 C (ns) | 0.288 | 0.418 | 0.256 | at most 1.0 | eld |
-| loop delay from the sampling instant, distance from 10 ns (ns) | 0.083 | 0.099 | 0.090 | at most 0.2 (project) | eld |
-| DAC window race margin, least (ns) | 0.278 | 0.378 | 0.223 | above 0 (project) | eld |
+| noise-shaping notch at fs/4, 360 cycles at -6 dBFS (dB) | 20.6 | 28.7 | 24.1 | at least 15 | loop |
+| tone level for a -6 dBFS input (dBFS) | -6.29 | -5.76 | -6.47 | | loop |
+| full scale (V peak differential) | 0.516 | 0.485 | 0.526 | 0.5 within 1 dB (aim) | loop |
+| peak state over the OTA linear span (%) | 55.3 | 61.8 | 62.6 | at most 80 | loop |
+| power (mW) | 4.61 | 3.94 | 5.52 | at most 5 at tt | loop |
+| f0 error after trim, worst resonator (%) | 0.43 | 0.46 | 0.33 | at most 1 | trim |
+| untrimmed f0 at mid code, worst resonator (%) | -6.9 | -22.5 | +15.8 | reported | trim |
+| Q at the trimmed code, lowest resonator | 66 | 58 | 64 | 25 to 250 | resonator_q |
+| ringing decay over 360 cycles, least (dB) | 23.9 | 29.8 | 22.3 | at least 3 | resonator_q |
+| supply rejection, worst of 5 DAC states and 20 mismatch samples (dB) | 48.4 | 44.4 | 46.3 | at least 34 (stretch 46) | psrr |
+| steered k4h DAC current against vdd at 25 MHz (%/V) | 0.11 | 0.23 | 0.25 | at most 0.7 (project) | dac |
+| excess loop delay, worse of -40 and 85 C (ns) | 0.287 | 0.418 | 0.256 | at most 1.0 | eld |
+| loop delay from the sampling instant, distance from 10 ns (ns) | 0.083 | 0.098 | 0.090 | at most 0.2 (project) | eld |
+| DAC window race margin, least (ns) | 0.279 | 0.378 | 0.224 | above 0 (project) | eld |
 | CMFB and reference loop phase margin, least (deg) | 60.6 | 60.8 | 57.0 | at least 45 | stability |
-| reference settling after a supply ramp (us) | 2.10 | 2.83 | 1.60 | at most 5 | startup |
-| resonator 1 input noise at 25 MHz, an estimate from .noise (nV/rtHz) | 241 | 229 | 243 | | noise |
-| thermal SNR of a 0.25 V tone in 1 MHz, from the same estimate (dB) | 57.3 | 57.8 | 57.2 | | noise |
+| reference settling after a supply ramp (us) | 2.21 | 3.03 | 1.76 | at most 5 | startup |
+| resonator 1 input noise at 25 MHz, an estimate from .noise (nV/rtHz) | 227 | 214 | 229 | | noise |
+| thermal SNR of a 0.25 V tone in 1 MHz, from the same estimate (dB) | 57.9 | 58.4 | 57.7 | | noise |
 
 At the duty limits the loop runs at ss_cold only (duty bench, same run):
 
 | figure | 45% duty | 55% duty | limit |
 |---|---|---|---|
-| notch at fs/4 (dB) | 23.3 | 21.7 | at least 15 |
-| peak state over the OTA linear span (%) | 64.0 | 61.5 | at most 80 |
-| tone against its duty-corrected level (dB) | 0.30 | 0.39 | at most 1 |
+| notch at fs/4 (dB) | 26.4 | 23.4 | at least 15 |
+| peak state over the OTA linear span (%) | 61.9 | 61.6 | at most 80 |
+| tone against its duty-corrected level (dB) | 0.22 | 0.31 | at most 1 |
 
 The SNDR row (model, 65,536 samples) and the model's agreement with the transistor loop wait for the behavioural model. The supply-rejection row is held to the schematic until resonator 1 is drawn and extracted. Items not met or not built are listed in `signoff/pending` with their figures.
 
-The whole clean-clone run of `.ci/run` took 43 minutes on this machine's 8 cores with nothing else running (2,260 s for the benches, 280 s for the planted fault), against a 30-minute aim, and is listed in `signoff/pending`. With eight benches at once each takes about 1.8 times its time alone, and the five 360-cycle loop runs start last, because signoff takes the benches in the order of the rows. The loop bench at tt took 777 CPU seconds alone on this revision (702 s of transient, 153,555 Newton iterations over 36,141 time points) and 830 s in the CI run, against a 10-minute aim. The same deck's iteration count ran in 565 s of transient earlier the same day, so this machine's speed varies by more than a fifth, and the aim is not shown met; it stays in `signoff/pending`.
+The whole clean-clone run of `.ci/run` took 33.6 minutes (2,018 s) on this machine's 8 cores with nothing else running, 1,798 s for the benches and 204 s for the planted fault, against a 30-minute aim, and is listed in `signoff/pending`. signoff takes the benches in the order of the rows, so the 60 supply-rejection samples and the six eld runs come first, the three loop runs start after 600 to 800 s and the two duty runs after 855 and 938 s, and the last 700 s run the five 360-cycle loops alone. The loop bench prints the CPU time of its ngspice runs. At tt in that run it took 781 s, 709 s of it in the transient, against a 10-minute aim (listed in `signoff/pending`). The bench's speed-ups tried so far, and why each was kept or dropped, are in the design notes.
 
 A 10 mV supply tone at 25.1 MHz was run once at tt outside CI (`signoff sim signoff/bandpass.toml loop --corner tt --at supply_tone=0.01`) on the revision before the tracking bias and the clkgen replica of the DAC latch. No spur was resolved in the 300-sample record: the bins on either side of the tone's main lobe moved by under 2.5 dB, while the bins further out moved by up to 8 dB and the notch read 22.0 dB against 25.2 dB without the tone. A spur about 75 dB under the tone, as the supply rejection at tt predicts, is below what this record can show.
 
@@ -91,7 +91,7 @@ Every bench's fixture is the modulator's own netlist (`spice/slate_bandpass.sp`,
 | psrr | command | as trim, worst of five DAC states with their DC current balanced | psrr_db |
 | dac | command | as trim, one DAC steered, plus a transient through the real clock path | supply_pct_per_v, overshoot_pct, tail_dip_mv, charge_error_pct |
 | noise | command | as trim, .noise of resonator 1, and transfer curves of the three transconductors | input_noise_nv, thermal_snr_db, hd3_*_db |
-| eld | command | cut at the quantizer input and the DAC outputs, aperture sweep, at -40 and 85 C | eld_ns, loop_delay_error_ns, margin_ns |
+| eld | command | cut at the quantizer input and the DAC outputs, aperture sweep, measured from the extrapolated settled state, at -40 and 85 C | eld_ns, loop_delay_error_ns, margin_ns |
 | stability | command | every CMFB loop of both resonators and the DAC reference loop | pm_deg |
 | startup | command | the whole modulator with its supply ramping in 10 ns and in 20 us | settle_us |
 
