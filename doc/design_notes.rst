@@ -673,8 +673,12 @@ CI over its 30 minutes
    taking 690 to 995 s under load. The psrr, dac and resonator_q benches
    (note above on the supply-rejection bench) and the eld bench (note
    below) give the same figures with 15 to 35% less CPU, and the loop bench
-   found no change that keeps its figures (notes above). The aim is not
-   met and stands in ``signoff/pending``.
+   found no change that keeps its figures (notes above). A second
+   clean-clone run of the same benches, with only text changed, took
+   27.3 minutes (1,640 s, 1,462 s of benches and 165 s of the fault) and
+   printed the same figures, and its loop run at tt took 600 s of CPU
+   against 781 s. The machine's speed varies by a fifth or more, so the aim
+   is not shown to hold on every run and stands in ``signoff/pending``.
 
 Loop locked in an fs/4 limit cycle at ss_cold
    With the input transconductor's degeneration lengthened from L=42 to

@@ -186,8 +186,8 @@ README.
      - moderate
      - Breakpoints 60 ps apart fill every regeneration window, and a run in
        which a decision has not resolved half a period after its clock edge
-       fails. The run at tt took 781 CPU seconds in the clean-clone CI run,
-       over its 10-minute aim (listed in ``signoff/pending``).
+       fails. The run at tt took 781 and 600 CPU seconds in two clean-clone
+       CI runs, against its 10-minute aim (listed in ``signoff/pending``).
      - loop bench at every corner
    * - V7
      - The DAC switches broke before they made.
