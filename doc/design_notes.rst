@@ -6,6 +6,11 @@ were seen on the schematic in ngspice. The figures come from the project's
 benches at the corner named, or from one-off diagnostic decks of the same
 cells, which are not kept.
 
+The loop, duty, trim, resonator_q, psrr and noise benches trim the
+resonators first, so their figures are after trim. The eld, dac,
+stability and startup benches hold fixed codes (f code 32), so theirs are
+before trim, and they do not depend on the resonators' tuning.
+
 Bias and references
 -------------------
 
@@ -24,7 +29,8 @@ DAC bias slow after the tail degeneration
    With the degenerated DAC half tails (note below) dbias settles at 1.04 V
    instead of 0.71 V at ss_cold, and the reference diode's conductance fell
    about fourfold. The dbias current then took 4.60 us to reach 90% on the
-   fast ramp at ss_cold against the 5 us row (startup bench, schematic).
+   fast ramp at ss_cold against the 5 us row (startup bench, schematic,
+   fixed codes).
    Doubling the reference branch (M22, M23, M29 and Rdeg at 16 copies) gave
    3.51 us. The NMOS precharge switch M24 barely conducts at 1 V, and a PMOS
    beside it on the timer's slow ramp did no better, so the PMOS switch M30
@@ -262,7 +268,8 @@ DAC tail noise
    than the DAC's, because M22 now sits 0.3 V lower in drain voltage than
    M21 and lost 2% of its current. The steered k4h current is 0.2% above
    the previous revision at ss_cold and 0.8% above at tt, and its supply
-   sensitivity fell from 0.121 to 0.094 %/V at tt (dac bench).
+   sensitivity fell from 0.121 to 0.094 %/V at tt (dac bench, schematic,
+   fixed codes).
 
 Slow DAC settling
    Regular-Vt switches at 0.9 V outputs sat near saturation, the tail node
@@ -926,7 +933,8 @@ Crossed corners
 
 Each block's shortest bench was run once, outside CI, at the crossed corners
 of ``corners/crossed.toml`` (``signoff sim corners/crossed.toml trim eld
-startup stability dac``, schematic, after trim, no mismatch) on the
+startup stability dac``, schematic, no mismatch, the trim bench after trim
+and the others at their fixed codes) on the
 revision with the degenerated DAC tails, the one that the clean-clone CI
 run of the README ran.
 

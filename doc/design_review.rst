@@ -128,8 +128,8 @@ The first transistor-level cut was then reviewed by reading its cells,
 levels, benches and code and by short runs of single benches. Findings V1 to
 V10 came from that review and W1 to W3 from a second reading of the plan's
 changes. The last column names the bench or row that now covers each case.
-Figures are from the schematic, after trim, from the runs named in the
-README.
+Figures are from the schematic, from the runs named in the README, after
+trim for the benches that trim and at fixed codes for the others.
 
 .. list-table::
    :header-rows: 1

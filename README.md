@@ -22,7 +22,7 @@ Each node A also carries unbiased copies of the other node A's transconductor po
 
 ## Results
 
-Every figure below is from the schematic in ngspice, after trim except the untrimmed f0. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone runs of `.ci/run` on commits 77b0ca4 and f472fe4, whose circuits and benches this revision keeps unchanged and which printed the same figures. Each ran `signoff run signoff/bandpass.toml` whole. The two noise rows come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same circuits and benches, because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
+Every figure below is from the schematic in ngspice. The loop, duty, trim, resonator_q, psrr and noise figures are after trim, except the untrimmed f0; the eld, dac, stability and startup benches hold fixed codes (f code 32) and are before trim. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone runs of `.ci/run` on commits 77b0ca4 and f472fe4, whose circuits and benches this revision keeps unchanged and which printed the same figures. Each ran `signoff run signoff/bandpass.toml` whole. The two noise rows come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same circuits and benches, because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
