@@ -684,8 +684,10 @@ CI over its 30 minutes
    clean-clone run of the same benches, with only text changed, took
    27.3 minutes (1,640 s, 1,462 s of benches and 165 s of the fault) and
    printed the same figures, and its loop run at tt took 600 s of CPU
-   against 781 s. The machine's speed varies by a fifth or more, so the aim
-   is not shown to hold on every run and stands in ``signoff/pending``.
+   against 781 s. A third run, again with only text changed, took
+   31.7 minutes (1,903 s) and its loop run 741 s. The machine's speed
+   varies by a fifth or more, so the aim is not shown to hold on every run
+   and stands in ``signoff/pending``.
 
 Loop locked in an fs/4 limit cycle at ss_cold
    With the input transconductor's degeneration lengthened from L=42 to

@@ -186,8 +186,9 @@ trim for the benches that trim and at fixed codes for the others.
      - moderate
      - Breakpoints 60 ps apart fill every regeneration window, and a run in
        which a decision has not resolved half a period after its clock edge
-       fails. The run at tt took 781 and 600 CPU seconds in two clean-clone
-       CI runs, against its 10-minute aim (listed in ``signoff/pending``).
+       fails. The run at tt took 781, 600 and 741 CPU seconds in three
+       clean-clone CI runs, against its 10-minute aim (listed in
+       ``signoff/pending``).
      - loop bench at every corner
    * - V7
      - The DAC switches broke before they made.

@@ -22,7 +22,7 @@ Each node A also carries unbiased copies of the other node A's transconductor po
 
 ## Results
 
-Every figure below is from the schematic in ngspice. The loop, duty, trim, resonator_q, psrr and noise figures are after trim, except the untrimmed f0; the eld, dac, stability and startup benches hold fixed codes (f code 32) and are before trim. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone runs of `.ci/run` on commits 77b0ca4 and f472fe4, whose circuits and benches this revision keeps unchanged and which printed the same figures. Each ran `signoff run signoff/bandpass.toml` whole. The two noise rows come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same circuits and benches, because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
+Every figure below is from the schematic in ngspice. The loop, duty, trim, resonator_q, psrr and noise figures are after trim, except the untrimmed f0; the eld, dac, stability and startup benches hold fixed codes (f code 32) and are before trim. "loop" names `signoff sim signoff/bandpass.toml loop --corner C`, and likewise for the other benches; the figures are from the clean-clone runs of `.ci/run` on commits 77b0ca4, f472fe4 and a015303, whose circuits and benches this revision keeps unchanged and which printed the same figures. Each ran `signoff run signoff/bandpass.toml` whole. The two noise rows come from `signoff sim signoff/bandpass.toml noise --corner tt,ss_cold,ff_hot` on the same circuits and benches, because no row uses that bench. No figure comes from a behavioural model or a drawn layout, because neither exists yet. Noise is an estimate from .noise, because ngspice's devices make no noise in transient.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ At the duty limits the loop runs at ss_cold only (duty bench, same run):
 
 The SNDR row (model, 65,536 samples) and the model's agreement with the transistor loop wait for the behavioural model. The supply-rejection row is held to the schematic until resonator 1 is drawn and extracted. Items not met or not built are listed in `signoff/pending` with their figures.
 
-The two clean-clone runs of `.ci/run` took 33.6 minutes (2,018 s: 1,798 s of benches and 204 s of the planted fault) and 27.3 minutes (1,640 s: 1,462 s and 165 s) on this machine's 8 cores with nothing else running, against a 30-minute aim. The same work took a fifth less time in the second run, because this machine's speed varies, so the aim is not shown to hold on every run and stays in `signoff/pending`. signoff takes the benches in the order of the rows, so the 60 supply-rejection samples and the six eld runs come first, the three loop runs and the two duty runs start after 530 to 940 s, and the run ends with the five 360-cycle loops alone. The loop bench prints the CPU time of its ngspice runs. At tt it took 781 s in the first run (709 s in the transient) and 600 s in the second (542 s), against a 10-minute aim (listed in `signoff/pending`). The bench's speed-ups tried so far, and why each was kept or dropped, are in the design notes.
+The three clean-clone runs of `.ci/run` took 33.6 minutes (2,018 s: 1,798 s of benches and 204 s of the planted fault), 27.3 minutes (1,640 s: 1,462 s and 165 s) and 31.7 minutes (1,903 s: 1,673 s and 213 s) on this machine's 8 cores with nothing else running, against a 30-minute aim. The same work took a fifth less time in the second run, because this machine's speed varies, so the aim is not shown to hold on every run and stays in `signoff/pending`. signoff takes the benches in the order of the rows, so the 60 supply-rejection samples and the six eld runs come first, the three loop runs and the two duty runs start after 530 to 940 s, and the run ends with the five 360-cycle loops alone. The loop bench prints the CPU time of its ngspice runs. At tt it took 781, 600 and 741 s in the three runs (709, 542 and 685 s in the transient), against a 10-minute aim (listed in `signoff/pending`). The bench's speed-ups tried so far, and why each was kept or dropped, are in the design notes.
 
 A 10 mV supply tone at 25.1 MHz was run once at tt outside CI (`signoff sim signoff/bandpass.toml loop --corner tt --at supply_tone=0.01`) on the revision before the tracking bias and the clkgen replica of the DAC latch. No spur was resolved in the 300-sample record: the bins on either side of the tone's main lobe moved by under 2.5 dB, while the bins further out moved by up to 8 dB and the notch read 22.0 dB against 25.2 dB without the tone. A spur about 75 dB under the tone, as the supply rejection at tt predicts, is below what this record can show.
 
