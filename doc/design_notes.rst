@@ -870,6 +870,20 @@ Resonator 2 still ringing at the measured edges
    figures therefore depend on xd2r's plateau, and a change of a fraction of
    a percent in its current can move them by up to 23 ps.
 
+Trim range short at fast transistors and -40 C
+   The sign-off and crossed corners run ff only at 85 C and ss only
+   at -40 C, so the array's range had not been checked at the other ends.
+   Run at ff_hot with -40 C (trim bench, schematic, on commit 9b69e3c), the
+   untrimmed f0 is 27.1 to 29.6% high. After trim both resonators sit at
+   the last f code (63), and resonator 2 stays 1.73% above 25 MHz at 1.9 V
+   and 1.15% at 1.8 V. At ss_cold with 85 C and 1.7 V both resonators need
+   code 0, and resonator 1 stays 0.82% below. Both ends of the array are
+   reached. Moving the whole array by the 0.73% that brings resonator 2
+   within 1% at the cold end would leave resonator 1 about 1.55% low at the
+   hot one (reckoned from these figures, not run), so re-centring cannot
+   meet both. A wider range (a larger unit or a seventh bit) was not built,
+   and the fast, cold end stands in ``signoff/pending``.
+
 SNDR budget
 -----------
 

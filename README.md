@@ -45,7 +45,7 @@ Every figure below is from the schematic in ngspice. The loop, duty, trim, reson
 | resonator 1 input noise at 25 MHz, an estimate from .noise (nV/rtHz) | 227 | 214 | 229 | | noise |
 | thermal SNR of a 0.25 V tone in 1 MHz, from the same estimate (dB) | 57.9 | 58.4 | 57.7 | | noise |
 
-The f0 row holds at the temperature and supply of the trim. At tt, f0 at a held code (f code 24, Q code 3) moves by 4.9 to 6.4% from its value at 27 C and 1.8 V when the temperature goes to -40 or 85 C, at 1.7, 1.8 and 1.9 V. A part must therefore be trimmed again as its temperature moves. The trim meets 1% at the three sign-off corners, but its range ends inside the stated operating conditions. At fast transistors, -40 C and 1.9 V the last f code leaves f0 more than 1% above 25 MHz, with resonator 2 1.73% high. At 1.8 V it is 1.15% high, and at 1.7 V within 1%. At slow transistors, 85 C and 1.7 V both resonators trim to the first f code, which leaves resonator 1 0.82% below 25 MHz, within 1% but at the end of the range. These figures come from the trim bench on the schematic, run on commit 9b69e3c with the corner's temperature and supply moved (`signoff sim signoff/bandpass.toml trim --corner ff_hot --at temp=-40 --at vdd=1.7,1.8,1.9`, and likewise at ss_cold with temp=85, and at tt as it stands and with temp=-40,85). The held-code figure is read from the files of the bench's first f sweep, which the bench does not print.
+The f0 row holds at the temperature and supply of the trim. At tt, the f0 of either resonator at f code 24 and Q code 3 (resonator 1's trimmed codes at 27 C and 1.8 V) moves by 4.9 to 6.4% from its value there when the temperature goes to -40 or 85 C, at 1.7, 1.8 and 1.9 V. A part must therefore be trimmed again as its temperature moves. The trim meets 1% at the three sign-off corners, but its range ends inside the stated operating conditions. At fast transistors, -40 C and 1.9 V the trim ends at the last f code, which leaves f0 more than 1% above 25 MHz, with resonator 2 1.73% high after trim. At 1.8 V resonator 2 is 1.15% high, and at 1.7 V both resonators are within 1%. At slow transistors, 85 C and 1.7 V both resonators trim to the first f code, which leaves resonator 1 0.82% below 25 MHz, within 1% but at the end of the range. These figures come from the trim bench on the schematic, run on commit 9b69e3c with the corner's temperature and supply moved (`signoff sim signoff/bandpass.toml trim --corner ff_hot --at temp=-40 --at vdd=1.7,1.8,1.9`, and likewise at ss_cold with temp=85, and at tt as it stands and with temp=-40,85). The held-code figure is read from the files of the bench's first f sweep, which the bench does not print. The fast, cold end is listed in `signoff/pending`.
 
 At the duty limits the loop runs at ss_cold only (duty bench, same run):
 
